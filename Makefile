@@ -1,0 +1,55 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.DEFAULT_GOAL := all
+.NOTPARALLEL:
+.PHONY: all install views lef extract test clean
+
+CELLS := tap_dw inv_lv_x1
+CONFIG := signoff/cells.toml
+STAMP := build/install.stamp
+TIMES := build/times.txt
+
+# Step timer, appends "step seconds" to build/times.txt
+timed = start=$$(date +%s); $(2); mkdir -p build; echo "$(1) $$(( $$(date +%s) - start ))" >> $(TIMES)
+
+all: install views extract
+
+# PYTHON PACKAGES
+install: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(call timed,install,python3 -m pip install --quiet --no-cache-dir -e .)
+	touch $@
+
+# CELL VIEWS
+# views must not depend on install. A fault runs it in a copy of the project,
+# where pip would point the editable install at that copy. python3 -m takes the
+# copy's own cellgen from the working folder instead.
+views:
+	$(call timed,views,python3 -m cellgen --out build $(CELLS))
+
+lef:
+	cp build/lef/*.lef lef/
+
+extract:
+	$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
+
+# TESTS AND SIGNOFF
+# The pending list is printed before the verdict is judged, so that it shows
+# in every run that reaches signoff.
+test: all
+	$(call timed,pytest,python3 -m pytest -q tests)
+	start=$$(date +%s); \
+	status=0; \
+	signoff run $(CONFIG) | tee build/signoff.out || status=$$?; \
+	echo "signoff $$(( $$(date +%s) - start ))" >> $(TIMES); \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	verdict=$$(tail -n 1 build/signoff.out); \
+	if [[ $$status -ne 0 || ( $$verdict != "SIGNOFF PASS" && $$verdict != "SIGNOFF OPEN" ) ]]; then \
+		echo "signoff ended with '$$verdict', exit code $$status" >&2; \
+		exit 1; \
+	fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,155 @@
+import datetime
+from dataclasses import dataclass, field
+
+import gdstk
+
+FIXED_STAMP = datetime.datetime(2000, 1, 1)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str | None = None
+    pin: bool = False
+
+
+@dataclass
+class Cell:
+    template: object
+    name: str
+    sites: int
+    site: str
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pin_directions: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        site = self.template.site(self.site)
+        self.width = nm(site["width"]) * self.sites
+        self.height = nm(site["height"])
+        self.kind = "double" if self.site == "unithddbl" else "single"
+
+    # RULES IN NM
+    def rule(self, name):
+        return nm(self.template.rule(name))
+
+    def value(self, section, key):
+        return nm(self.template[section][key])
+
+    def rect(self, layer, x0, y0, x1, y1, net=None, pin=False):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.name}: empty {layer} box {x0},{y0},{x1},{y1}")
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.shapes.append(Shape(layer, box, net, pin))
+        return box
+
+    def mirror_x(self, x):
+        return self.width - x
+
+    # CONTACTS
+    def contact_column(self, layer, x, y0, y1, net=None):
+        """Squares of one contact layer centred on x, filling y0..y1 at minimum pitch."""
+        size, space = self.rule("contact"), self.rule("contact_space")
+        if layer == "mcon":
+            size = self.rule("mcon")
+        count = (y1 - y0 + space) // (size + space)
+        if count < 1:
+            raise ValueError(f"{self.name}: no room for {layer} at x={x} from {y0} to {y1}")
+        used = count * size + (count - 1) * space
+        bottom = y0 + (y1 - y0 - used) // 2
+        bottom -= bottom % 5
+        boxes = []
+        for i in range(count):
+            y = bottom + i * (size + space)
+            boxes.append(self.rect(layer, x - size // 2, y, x + size // 2, y + size, net))
+        return boxes
+
+    # MOS ROW
+    def mos(self, columns, gates, y0, width, nets):
+        """Diffusion with vertical gates between contact columns.
+
+        columns: x centres of the source and drain contact columns, in order.
+        gates: x centres of the gates, one between each pair of columns.
+        nets: net of each column.
+        Returns the diffusion box.
+        """
+        contact = self.rule("contact")
+        end = self.rule("diff_contact_enclosure")
+        gate_length = nm(self.template["devices"]["length"])
+        x0 = columns[0] - contact // 2 - end
+        x1 = columns[-1] + contact // 2 + end
+        box = self.rect("diff", x0, y0, x1, y0 + width)
+        for gate in gates:
+            self.rect("poly", gate - gate_length // 2, y0 - self.rule("poly_endcap"),
+                      gate + gate_length // 2, y0 + width + self.rule("poly_endcap"))
+        margin = self.rule("diff_contact_end")
+        for x, net in zip(columns, nets):
+            if net is not None:
+                self.contact_column("licon", x, y0 + margin, y0 + width - margin, net)
+        return box
+
+    # TAPS
+    def tap(self, x0, y0, x1, y1, net):
+        self.rect("tap", x0, y0, x1, y1)
+        end = self.rule("tap_contact_end")
+        return self.contact_column("licon", (x0 + x1) // 2, y0 + end, y1 - end, net)
+
+    # PINS AND LABELS
+    def pin(self, name, layer, x0, y0, x1, y1, direction="INOUT"):
+        box = self.rect(layer, x0, y0, x1, y1, net=name, pin=True)
+        self.rect(f"{layer}_pin", x0, y0, x1, y1, net=name)
+        self.labels.append((f"{layer}_pin", name, ((x0 + x1) // 2, (y0 + y1) // 2)))
+        self.pin_directions[name] = direction
+        return box
+
+    def boundary(self):
+        self.rect(self.template["boundary"]["layer"], 0, 0, self.width, self.height)
+
+    # RAILS
+    def rails(self, li1_spans=None):
+        """met1 rails with their li1 rails and mcons.
+
+        li1_spans maps a rail net to the x spans of its li1 rail; a net that is
+        not named gets li1 across the whole width.
+        """
+        rails = self.template["rails"]
+        half = nm(rails["width"]) // 2
+        li_half = nm(rails["li1_width"]) // 2
+        pitch = nm(rails["mcon_pitch"])
+        mcon = self.rule("mcon")
+        li1_spans = li1_spans or {}
+        for net, ys in rails[self.kind].items():
+            for y in map(nm, ys):
+                self.pin(net, "met1", 0, y - half, self.width, y + half)
+                for x0, x1 in li1_spans.get(net, [(0, self.width)]):
+                    self.rect("li1", x0, y - li_half, x1, y + li_half, net)
+                    x = pitch // 2
+                    while x < self.width:
+                        if x0 <= x - mcon // 2 and x + mcon // 2 <= x1:
+                            self.rect("mcon", x - mcon // 2, y - li_half, x + mcon // 2,
+                                      y + li_half, net)
+                        x += pitch
+
+    # OUTPUT
+    def gds_cell(self):
+        cell = gdstk.Cell(self.name)
+        for shape in self.shapes:
+            number, datatype = self.template.layer(shape.layer)
+            x0, y0, x1, y1 = shape.box
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                     layer=number, datatype=datatype))
+        for layer, text, (x, y) in self.labels:
+            number, datatype = self.template.layer(layer)
+            cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number,
+                                 texttype=datatype))
+        return cell
+
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.gds_cell())
+        library.write_gds(str(path), timestamp=FIXED_STAMP)

@@ -1,0 +1,56 @@
+from cellgen.draw import nm
+
+
+def draw(cell, template):
+    """Half taps at both side edges of a double-height cell.
+
+    The VPWR well reaches past each edge so that the neighbours' wells in both
+    rows merge with it, and p-taps sit in the four corners.
+    """
+    frame, implants, nwell = template["frame"], template["implants"], template["nwell"]
+    enclosure = cell.rule("implant_enclosure")
+    contact_end = cell.rule("li1_contact_end")
+    li_half = nm(template["rails"]["li1_width"]) // 2
+    tap_x0 = nm(frame["tap_edge"])
+    tap_x1 = tap_x0 + nm(frame["tap_width"])
+    implant_x1 = tap_x1 + enclosure
+    well_x1 = nm(template.frame_well_edge)
+    overhang = nm(nwell["overhang"])
+    well_low, well_high = map(nm, nwell["double_band"])
+    ntap_low, ntap_high = map(nm, frame["ntap_band"])
+    nsdm_low = nm(implants["ntap_band"][0])
+    ptap_low, ptap_high = map(nm, implants["ptap_band"])
+    vgnd_low, vgnd_high = map(nm, template["rails"]["double"]["VGND"])
+
+    for side in (0, 1):
+        def box(layer, x0, y0, x1, y1, net=None):
+            if side:
+                x0, x1 = cell.mirror_x(x1), cell.mirror_x(x0)
+            return cell.rect(layer, x0, y0, x1, y1, net)
+
+        def tap(x0, y0, x1, y1, net):
+            if side:
+                x0, x1 = cell.mirror_x(x1), cell.mirror_x(x0)
+            return cell.tap(x0, y0, x1, y1, net)
+
+        # VPWR WELL AND N-TAP
+        box("nwell", -overhang, well_low, well_x1, well_high)
+        box("nsdm", 0, nsdm_low, implant_x1, cell.height - nsdm_low)
+        tap(tap_x0, ntap_low, tap_x1, ntap_high, "VPWR")
+
+        # CORNER P-TAPS
+        for low, high, rail in ((ptap_low, ptap_high, vgnd_low),
+                                (cell.height - ptap_high, cell.height - ptap_low, vgnd_high)):
+            box("psdm", 0, low, implant_x1, high)
+            contacts = tap(tap_x0, low + enclosure, tap_x1, high - enclosure, "VGND")
+            if rail < low:
+                box("li1", tap_x0, rail + li_half, tap_x1, contacts[-1][3] + contact_end, "VGND")
+            else:
+                box("li1", tap_x0, contacts[0][1] - contact_end, tap_x1, rail - li_half, "VGND")
+
+
+def vpwr_li1_spans(cell, template):
+    """The VPWR li1 rail covers the frame taps only, so that li1 can cross the middle."""
+    end = nm(template["frame"]["tap_edge"] + template["frame"]["tap_width"]) \
+        + cell.rule("li1_space")
+    return {"VPWR": [(0, end), (cell.width - end, cell.width)]}

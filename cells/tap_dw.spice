@@ -1,0 +1,2 @@
+.subckt tap_dw VPWR VGND
+.ends

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written.
+
+Each row gives the failing case, the fix, and the test or run that covers it. A row is covered once that test or run exists and passes in CI. Until then it is open, and the part it waits for is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - A VDDL island does not fit in a single-height cell. signoff's abutment check flips every other row and stacks each cell on itself and on the others, so islands at a VGND edge meet 0.62 um apart. An island raised far enough to keep 1.27 um is only 0.625 um tall, below the 0.84 um minimum n-well width.
+     - high
+     - Low-side cells are double height (site unithddbl) with the island about the middle VPWR rail, as in the kit's level shifters. The wells rule keeps 1.27 um between every two separate n-wells.
+     - signoff drc and abutment on inv_lv_x1 in the CI run of issue 2
+     - covered
+   * - DR-2
+     - A 1.46 um island margin allowed only for the neighbour's well. The frame's own tap well reaches x = 0.485 at least, which leaves the island 0.81 to 0.98 um from it and breaks nwell.2a in every low-side cell.
+     - medium
+     - The rule file derives the margin as the frame well edge plus 1.27 um, at least 1.755 um. inv_lv_x1 grows to 10 sites.
+     - signoff drc on inv_lv_x1 in the CI run of issue 2. The wells case with the island 0.005 um inside the margin comes with the wells rule.
+     - covered
+   * - DR-3
+     - With candidates only at track crossings, 7 of the 65 signal pins of 20 common sky130_fd_sc_hd cells have no access point (inv_1 A and Y, mux2_1 A0, dfxtp_1 D, dfrtp_1 RESET_B, fa_1 A and B). After routing, metal covers every access point, so the routed block could not pass.
+     - medium
+     - Candidates also sit at pin centres. On a block the model runs on the placed DEF before routing, a pin's own net does not block it, and findings on kit cells are listed apart from ours.
+     - pinaccess case on a row of those kit cells, and the block run
+     - open until pin access and the routed block are built
+   * - DR-4
+     - A grid rule that fails only a pin left without an access point passes a 0.17 um pin moved 0.005 um in y, or a wider pin moved in x, because an mcon still fits. The planted off-grid fault would pass.
+     - medium
+     - The rule file fixes each pin edge relative to its track, and the grid rule compares every edge in whole nanometres.
+     - two ``[[fault]]`` entries, one moved in x and one in y
+     - open until the grid rule is built
+   * - DR-5
+     - KLayout's LEF reader accepts ``USEE SIGNAL`` and a pin on an unknown layer without a message, and drops SITE, CLASS and SYMMETRY. A garbled LEF, or one that lost its symmetry, would pass.
+     - medium
+     - LEF is read through OpenROAD's odb, behind a strict statement pass of our own where odb is silent. SITE, CLASS and SYMMETRY are compared with the rule file.
+     - garbled-LEF cases in the pytest suite
+     - open until the lef rule is built
+   * - DR-6
+     - Characterising 10 arcs on 5 by 5 tables at 2 corners takes 500 transients. At 8.7 s each, the study deck's time with its model load, that is 36 min on 2 cores, and the budget came to 71 min before any fault ran.
+     - high
+     - All points of one cell and corner run in one ngspice session, and each transient is sized from the delay of the point before. Every step is timed in CI on 2 cores.
+     - the budget note, naming the CI run that measured it
+     - open until the characteriser is built (issue 3)
+   * - DR-7
+     - A layout fault rebuilt through ``make`` characterises every cell again, which adds about 38 min per fault on 2 cores.
+     - medium
+     - ``make views CELLS=...`` rebuilds only the GDS and LEF of the named cells, and every layout fault uses it.
+     - the ``[[fault]]`` builds, timed in CI
+     - partly covered. ``make views CELLS=...`` is in place, and the fault builds come with the faults.
+   * - DR-8
+     - The VDDL sweep counted an edge only inside the bench window. A plain mirror at ss falls in 1.2 us at 0.4 V and in 40 us at 0.2 V, so a 1 us window reports about 0.42 V and a 100 us window reports below 0.2 V. A fixed-count bisection whose upper end already fails returns that end as the answer.
+     - medium
+     - A shift means that both edges settle past 90% and 10% of VPWR within a stated 10 us window. Both ends of the range are simulated first, and a wrong range is an error. The window and the delays are printed with the result.
+     - vddl_sweep bench, its range-error test, and a second simulation with twice the window at the VDDL found
+     - open until lsup_x1 is built
+   * - DR-9
+     - The kit's level shifters do not shift at VDDL = 0.5 V (lsbuf_lh_isowell_tap_1 stays at 0 V and lsbuf_lh_isowell_4 near 0.45 V). The delay measures of the comparison bench would fail and void the run.
+     - low
+     - The bench measures the swing first and prints "no shift". Those measures are in may_fail, and delays are compared at VDDL = 1.8 V and with the kit's Liberty.
+     - the comparison report
+     - open until lsup_x1 is built
+   * - DR-10
+     - With VPWR on and VDDL off, a plain current-mirror shifter drives X to 1.8 V whatever A is, which would wake the I/O domain during power-up.
+     - medium
+     - lsup_x1 must hold X low with VDDL at 0 V.
+     - powerup bench and specification row lsup_x1_vddl_off
+     - open until lsup_x1 is built
+   * - IR-1
+     - Low-side nets in aon_bridge are slow, so the flow's port buffering and repair can put a 1.8 V sky130_fd_sc_hd buffer on a 0.5 V net. The buffer never sees a valid high and the event is lost. LVS matches the routed netlist, DRC passes, and no ifacelint rule looks at signal levels, so the block signs off with a dead path.
+     - high
+     - Low-side nets and instances are set dont_touch, and their ports are not buffered. A new ifacelint rule compares the supply of each driver with the input level that its receivers accept, so that a 0.5 V net reaches VPWR logic only through lsup.
+     - the new rule with a planted fault (a kit buffer on a low-side net), and the block run
+     - open until the routed block is built
+   * - IR-2
+     - The powerup bench reads X only with VDDL already at 0 V. When VDDL falls while X is high, A falls with it and both pull-downs turn off. Nothing discharges X, which stays high on its charge, or for good behind a keeper.
+     - medium
+     - A transient starts with X high and ramps VDDL and A to 0 V, and X must fall within a stated time. The bench reports the worse of this result and the power-up result.
+     - powerup bench and specification row lsup_x1_vddl_off
+     - open until lsup_x1 is built
+   * - IR-3
+     - On a placed block one CP-SAT model holds every pin. A kit pin with no legal candidate makes it infeasible, and the solver may return that pin alone as the core. Kit findings are excused, so a conflict between two of our pins is not named and the block passes. On a kit row only the first conflict is listed.
+     - medium
+     - After each infeasible result the core is recorded, the assumptions of its pins are released, and the model is solved again until the rest is feasible. The rule fails when any recorded core holds one of our pins.
+     - a pinaccess case with a kit pin that has no candidate beside two of our pins that share their only point, which must fail naming both
+     - open until pin access is built

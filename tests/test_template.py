@@ -1,0 +1,136 @@
+import re
+
+import pytest
+
+from ifacelint import template as rules
+
+TEXT = rules.DEFAULT.read_text()
+
+
+def load_text(tmp_path, text):
+    path = tmp_path / "rules.toml"
+    path.write_text(text)
+    return rules.load(path)
+
+
+def changed(pattern, replacement):
+    text, count = re.subn(pattern, replacement, TEXT, count=1, flags=re.M)
+    assert count == 1, pattern
+    return text
+
+
+def test_default_loads():
+    template = rules.load()
+    assert template.frame_well_edge == 0.485
+    assert template.island_margin == 1.755
+    assert template.vddl_y == 3.45
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(rules.TemplateError, match="cannot read"):
+        rules.load(tmp_path / "none.toml")
+
+
+def test_garbled_file(tmp_path):
+    with pytest.raises(rules.TemplateError, match="garbled"):
+        load_text(tmp_path, TEXT.replace("[grid]", "[grid", 1))
+
+
+def test_missing_section(tmp_path):
+    with pytest.raises(rules.TemplateError, match=r"\[vddl\] is missing"):
+        load_text(tmp_path, TEXT.replace("[vddl]", "[vddl_bar]", 1))
+
+
+def test_missing_key(tmp_path):
+    with pytest.raises(rules.TemplateError, match="no 'spacing'"):
+        load_text(tmp_path, changed(r"^spacing = 1\.27", "space = 1.27"))
+
+
+@pytest.mark.parametrize("value, good", [("0.48", True), ("0.482", False), ("0.485", True)])
+def test_grid(tmp_path, value, good):
+    text = changed(r"^width = 0\.48$", f"width = {value}")
+    if good:
+        load_text(tmp_path, text)
+    else:
+        with pytest.raises(rules.TemplateError, match="off the 0.005 um grid"):
+            load_text(tmp_path, text)
+
+
+def test_negative_length(tmp_path):
+    with pytest.raises(rules.TemplateError, match="not a non-negative length"):
+        load_text(tmp_path, changed(r"^overhang = 0\.19", "overhang = -0.19"))
+
+
+def test_bad_grid(tmp_path):
+    with pytest.raises(rules.TemplateError, match="positive number"):
+        load_text(tmp_path, changed(r"^manufacturing = 0\.005", "manufacturing = 0"))
+
+
+@pytest.mark.parametrize("value, good", [("0.36", True), ("0.355", False)])
+def test_nfet_minimum(tmp_path, value, good):
+    text = changed(r"^nfet_min_w = 0\.42", f"nfet_min_w = {value}")
+    if good:
+        load_text(tmp_path, text)
+    else:
+        with pytest.raises(rules.TemplateError, match="below the specification"):
+            load_text(tmp_path, text)
+
+
+def test_spec_minimum_fixed(tmp_path):
+    with pytest.raises(rules.TemplateError, match="specification's 0.36"):
+        load_text(tmp_path, changed(r"^spec_nfet_min_w = 0\.36", "spec_nfet_min_w = 0.35"))
+
+
+def test_double_height(tmp_path):
+    text = changed(r"^height = 5\.44", "height = 5.445")
+    with pytest.raises(rules.TemplateError, match="not twice"):
+        load_text(tmp_path, text)
+
+
+def test_site_width(tmp_path):
+    text = TEXT.replace("[site.unithddbl]\nwidth = 0.46", "[site.unithddbl]\nwidth = 0.92")
+    with pytest.raises(rules.TemplateError, match="same width"):
+        load_text(tmp_path, text)
+
+
+def test_rails_on_edges(tmp_path):
+    text = changed(r"VGND = \[0\.0\], VPWR", "VGND = [0.005], VPWR")
+    with pytest.raises(rules.TemplateError, match="both row edges"):
+        load_text(tmp_path, text)
+
+
+@pytest.mark.parametrize("high, good", [("2.145", True), ("2.14", False)])
+def test_well_width(tmp_path, high, good):
+    text = changed(r"^single_band = \[1\.305, 2\.91\]", f"single_band = [1.305, {high}]")
+    if good:
+        load_text(tmp_path, text)
+    else:
+        with pytest.raises(rules.TemplateError, match="narrower than min_width"):
+            load_text(tmp_path, text)
+
+
+@pytest.mark.parametrize("top, good", [("3.59", True), ("3.585", False)])
+def test_vddl_inside_island(tmp_path, top, good):
+    text = changed(r"^island_band = \[1\.485, 4\.135\]", f"island_band = [1.485, {top}]")
+    if good:
+        load_text(tmp_path, text)
+    else:
+        with pytest.raises(rules.TemplateError, match="leaves the island band"):
+            load_text(tmp_path, text)
+
+
+def test_vddl_track_whole(tmp_path):
+    with pytest.raises(rules.TemplateError, match="whole track index"):
+        load_text(tmp_path, changed(r"^track = 7", "track = 7.5"))
+
+
+def test_device_names(tmp_path):
+    text = TEXT.replace('low_side = { nfet = "sky130_fd_pr__nfet_01v8_lvt", ',
+                        'low_side = { nmos = "sky130_fd_pr__nfet_01v8_lvt", ')
+    with pytest.raises(rules.TemplateError, match="exactly nfet and pfet"):
+        load_text(tmp_path, text)
+
+
+def test_unknown_layer():
+    with pytest.raises(rules.TemplateError, match="no layer 'metal9'"):
+        rules.load().layer("metal9")

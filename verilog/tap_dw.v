@@ -1,0 +1,9 @@
+// Tap that ties the row's n-well to VPWR and the substrate to VGND.
+module tap_dw (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND
+`endif
+);
+
+endmodule

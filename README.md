@@ -1,0 +1,54 @@
+# ifacelint
+
+ifacelint is a Python QA kit for standard-cell libraries, which checks the template rules of a row and exact pin access beyond the kit's own DRC and LVS decks. We prove it on our own dual-supply SKY130 library, with always-on cells on VDDL = 0.5 V that abut sky130_fd_sc_hd cells on VPWR = 1.8 V.
+
+## Set-up
+
+Two commands set up a fresh machine and run the work, from the project's root:
+
+```
+make
+make test
+```
+
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw` and `inv_lv_x1`), building the GDS and LEF of every cell and extracting their netlists. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+
+## Tools
+
+The machine provides Magic, Netgen, ngspice 45, KLayout, OpenROAD and the sign-off command `signoff` (see `signoff help`). The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
+
+`signoff run signoff/cells.toml` is the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that all that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+
+## Python packages
+
+The package is installed in editable mode into the machine's Python 3.11. Its dependencies are klayout, gdstk, ortools, z3-solver, networkx, liberty-parser and pytest. All are served from PyPI under the names in the statement of work (liberty-parser is the PyPI name), so none stands in for another.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `template/` | rule file of the row template |
+| `cellgen/` | gdstk layout generator, one module per cell |
+| `cells/` | SPICE schematic of each cell, written apart from the layout |
+| `ifacelint/` | the QA kit |
+| `characterise/` | ngspice characteriser, Liberty and Verilog writers |
+| `benches/` | ngspice benches for the specification rows |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `signoff/` | signoff configuration and the pending list |
+| `reports/` | short reports, each naming the command and commit that made it |
+| `tests/` | pytest suite, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
+| `doc/` | design review table, datasheet and budgets |
+
+GDS, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | installs the Python packages once, builds GDS and LEF of every cell and extracts their netlists |
+| `make test` | `make`, then pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
+| `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
+| `make lef` | copies the rebuilt LEF into `lef/` after a layout change |
+| `make extract` | `signoff extract`, which writes `build/extracted/CELL.spice` |
+
+Each step's elapsed time is appended to `build/times.txt`.
