@@ -12,11 +12,27 @@ PIN_SPAN = (1, 5)          # met1 tracks that pin A reaches
 Y_SPAN = (1, 6)
 
 
+def max_finger(template):
+    """Widest nfet finger below the island.
+
+    The gate's end cap keeps half a poly space off the VGND edge, and the
+    diffusion half a diffusion space, so that the row below may hold anything
+    that the kit's cells hold.
+    """
+    drawing = template["drawing"]
+    top = template["frame"]["island_band"][0] - drawing["ndiff_well_space"]
+    bottom = max(drawing["diff_space"] / 2, drawing["poly_space"] / 2 + drawing["poly_endcap"])
+    return template.snap(top - template.snap(bottom))
+
+
 def build(template):
     widths = device_widths("inv_lv_x1")
     finger = nm(widths["XMN0"])
     if nm(widths["XMN1"]) != finger:
         raise ValueError("inv_lv_x1: the two nfet fingers must have the same width")
+    if finger > nm(max_finger(template)):
+        raise ValueError(f"inv_lv_x1: nfet finger {widths['XMN0']} um is wider than the "
+                         f"{max_finger(template)} um that the cell holds")
     pfet_width = nm(widths["XMP0"])
 
     cell = Cell(template, "inv_lv_x1", SITES, "unithddbl")
@@ -55,7 +71,9 @@ def build(template):
     cell.rect("psdm", pfet[0] - implant, pfet[1] - implant, pfet[2] + implant, pfet[3] + implant)
 
     # VDDL TAP AND BAR
-    tap_low, tap_high = map(nm, template["frame"]["ntap_band"])
+    tap_band = template["frame"]["ntap_band"]
+    tap_low = pfet[3] + rule("diff_space")
+    tap_high = tap_low + nm(tap_band[1] - tap_band[0])
     tap_half = nm(template["frame"]["tap_width"]) // 2
     cell.tap(source_left - tap_half, tap_low, source_left + tap_half, tap_high, "VDDL")
     tap_implant_half = max(tap_half + implant, rule("implant_width") // 2 + 5)

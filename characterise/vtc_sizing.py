@@ -6,23 +6,26 @@ import shlex
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
+
+from cellgen.inv_lv_x1 import max_finger
+from ifacelint import template as rules
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sky130_dual.toml"
 CELL = "inv_lv_x1"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
 PORTS = ("A", "Y", "VDDL", "VPWR", "VGND")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 PFET_WIDTH_UM = 0.42
 WIDTH_STEP_UM = 0.01
 DC_POINTS = 1000          # sweep steps from 0 to VDDL
-RAMP_SECONDS = 1e-3
-RAMP_STEP_SECONDS = 1e-7
+RAMP_SECONDS = 10e-3
+RAMP_STEP_SECONDS = 1e-6
 
 TAG = "vtc_"
-POINT_LINE = re.compile(r"vtc_point (\S+) (\S+)")
+POINT_LINE = re.compile(r"vtc_point (\d+\.\d+) (\S+)")
 METHOD_LINE = re.compile(r"vtc_method (dc|tran) (\S+)")
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|failed!|interrupted due to error|no simulations run|timestep too small|"
@@ -37,8 +40,7 @@ class NgspiceError(RuntimeError):
 
 
 def load_template(path=TEMPLATE):
-    with open(path, "rb") as file:
-        return tomllib.load(file)
+    return rules.load(path)
 
 
 # WIDTHS
@@ -213,8 +215,8 @@ def pick(points, vddl):
 def compare_methods(netlist, corner="tt", vddl=0.5, vdd=1.8, temp=25.0):
     """Switching point of inv_lv_x1 in a netlist file by DC sweep and by a slow input ramp, in one session.
 
-    The ramp crossing lags the DC one by the output's charging current, about 3 mV at tt with a 100 us
-    ramp, so the ramp takes 1 ms.
+    The ramp crossing lags the DC one while the output charges (3 mV at tt and 13 mV at ss with a
+    100 us ramp), so the ramp takes 10 ms.
     """
     netlist = Path(netlist).resolve()
     ports = subckt_ports(netlist)
@@ -265,12 +267,19 @@ def write_report(path, template, points, best, checks, corner, vddl, temp, comma
     for width, switch in points:
         mark = "picked" if (width, switch) == best else ""
         lines.append(f"| {width:.2f} | {2 * width:.2f} | {PFET_WIDTH_UM / (2 * width):.3f} | {switch * 1000:.1f} | {mark} |")
+    widths = sorted(width for width, _ in points)
+    if best[0] in (widths[0], widths[-1]):
+        lines += [
+            "",
+            f"Note that the pick lies at the end of the sweep (wf = {best[0]:.2f} um), where the switching "
+            f"point is still {abs(best[1] - vddl / 2) * 1000:.1f} mV from VDDL/2.",
+        ]
     lines += [
         "",
         "## Picked size",
         "",
         f"The schematic with wf = {best[0]:.2f} um was run again by DC sweep and by an input ramp from 0 to "
-        f"VDDL over {RAMP_SECONDS * 1e6:g} us with a fixed {RAMP_STEP_SECONDS * 1e9:g} ns step. The ramp "
+        f"VDDL over {RAMP_SECONDS * 1e3:g} ms with a fixed {RAMP_STEP_SECONDS * 1e6:g} us step. The ramp "
         "figure is the input voltage where v(y) crosses v(a).",
         "",
         "| Corner | DC sweep (mV) | Input ramp (mV) | Ramp less DC (mV) |",
@@ -286,7 +295,8 @@ def write_report(path, template, points, best, checks, corner, vddl, temp, comma
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Size the nfet fingers of {CELL} for a switching point at VDDL/2.")
-    parser.add_argument("--max-width", type=float, default=0.86, help="largest nfet finger in um")
+    parser.add_argument("--max-width", type=float, help="largest nfet finger in um "
+                        "(default: the widest that the layout holds)")
     parser.add_argument("--corner", choices=CORNERS, default="tt")
     parser.add_argument("--confirm", choices=CORNERS, action="append", default=[],
                         help="another corner at which the picked size is run by both methods")
@@ -298,7 +308,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     template = load_template()
-    widths = finger_widths(template, args.max_width)
+    widths = finger_widths(template, args.max_width or max_finger(template))
     points = sweep(template, widths, args.corner, args.vddl, args.vdd, args.temp)
     best = pick(points, args.vddl)
     print(f"picked wf = {best[0]:.2f} um (Wn = {2 * best[0]:.2f} um), switching point {best[1] * 1000:.1f} mV "
@@ -306,7 +316,9 @@ def main(argv=None):
 
     with tempfile.TemporaryDirectory(prefix="vtc_") as folder:
         netlist = args.schematic or Path(folder, f"{CELL}.spice")
-        netlist.write_text(inverter_subckt(template, best[0]))
+        written = f"* written by python3 characterise/vtc_sizing.py --schematic {netlist}\n" \
+            if args.schematic else ""
+        netlist.write_text(written + inverter_subckt(template, best[0]))
         checks = {}
         for corner in dict.fromkeys([args.corner, *args.confirm]):
             checks[corner] = compare_methods(netlist, corner, args.vddl, args.vdd, args.temp)

@@ -111,7 +111,7 @@ def test_well_width(tmp_path, high, good):
 
 @pytest.mark.parametrize("top, good", [("3.59", True), ("3.585", False)])
 def test_vddl_inside_island(tmp_path, top, good):
-    text = changed(r"^island_band = \[1\.485, 4\.135\]", f"island_band = [1.485, {top}]")
+    text = changed(r"^island_band = \[1\.625, 4\.135\]", f"island_band = [1.625, {top}]")
     if good:
         load_text(tmp_path, text)
     else:
