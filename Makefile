@@ -46,7 +46,7 @@ test: all
 	echo "--- signoff/pending"; \
 	cat signoff/pending; \
 	verdict=$$(tail -n 1 build/signoff.out); \
-	if [[ $$status -ne 0 || ( $$verdict != "SIGNOFF PASS" && $$verdict != "SIGNOFF OPEN" ) ]]; then \
+	if [[ $$status -ne 0 || ( $$verdict != "SIGNOFF PASS "* && $$verdict != "SIGNOFF OPEN "* ) ]]; then \
 		echo "signoff ended with '$$verdict', exit code $$status" >&2; \
 		exit 1; \
 	fi
