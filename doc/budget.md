@@ -39,4 +39,4 @@ liberty, arcs, routed and goals did not run, because the Liberty views, the bloc
 |---|---|---|
 | characterisation, all cells, both corners | 20 min on 2 cores | the architecture's estimate, to be replaced when the characteriser runs in CI |
 | aon_bridge through the flow | 5 min | small ORFS blocks take 1 to 3 min |
-| inv_lv_x1 sizing sweep | 31 s | `python3 characterise/vtc_sizing.py --confirm ss`, 64 widths in one ngspice session, run once when the size is chosen and not part of CI |
+| inv_lv_x1 sizing sweep | 34 s on 8 cores, 35 s on 2 | `python3 characterise/vtc_sizing.py --confirm ss`, 64 widths in one ngspice session and the two-method check at tt and ss, run when the size is chosen and not part of CI |
