@@ -13,6 +13,14 @@ def load_text(tmp_path, text):
     return rules.load(path)
 
 
+def loads_or_fails(tmp_path, text, good, message):
+    if good:
+        load_text(tmp_path, text)
+    else:
+        with pytest.raises(rules.TemplateError, match=message):
+            load_text(tmp_path, text)
+
+
 def changed(pattern, replacement):
     text, count = re.subn(pattern, replacement, TEXT, count=1, flags=re.M)
     assert count == 1, pattern
@@ -49,11 +57,7 @@ def test_missing_key(tmp_path):
 @pytest.mark.parametrize("value, good", [("0.48", True), ("0.482", False), ("0.485", True)])
 def test_grid(tmp_path, value, good):
     text = changed(r"^width = 0\.48$", f"width = {value}")
-    if good:
-        load_text(tmp_path, text)
-    else:
-        with pytest.raises(rules.TemplateError, match="off the 0.005 um grid"):
-            load_text(tmp_path, text)
+    loads_or_fails(tmp_path, text, good, "off the 0.005 um grid")
 
 
 def test_negative_length(tmp_path):
@@ -69,11 +73,7 @@ def test_bad_grid(tmp_path):
 @pytest.mark.parametrize("value, good", [("0.36", True), ("0.355", False)])
 def test_nfet_minimum(tmp_path, value, good):
     text = changed(r"^nfet_min_w = 0\.42", f"nfet_min_w = {value}")
-    if good:
-        load_text(tmp_path, text)
-    else:
-        with pytest.raises(rules.TemplateError, match="below the specification"):
-            load_text(tmp_path, text)
+    loads_or_fails(tmp_path, text, good, "below the specification")
 
 
 def test_spec_minimum_fixed(tmp_path):
@@ -102,21 +102,13 @@ def test_rails_on_edges(tmp_path):
 @pytest.mark.parametrize("high, good", [("2.145", True), ("2.14", False)])
 def test_well_width(tmp_path, high, good):
     text = changed(r"^single_band = \[1\.305, 2\.91\]", f"single_band = [1.305, {high}]")
-    if good:
-        load_text(tmp_path, text)
-    else:
-        with pytest.raises(rules.TemplateError, match="narrower than min_width"):
-            load_text(tmp_path, text)
+    loads_or_fails(tmp_path, text, good, "narrower than min_width")
 
 
 @pytest.mark.parametrize("top, good", [("3.59", True), ("3.585", False)])
 def test_vddl_inside_island(tmp_path, top, good):
     text = changed(r"^island_band = \[1\.625, 4\.135\]", f"island_band = [1.625, {top}]")
-    if good:
-        load_text(tmp_path, text)
-    else:
-        with pytest.raises(rules.TemplateError, match="leaves the island band"):
-            load_text(tmp_path, text)
+    loads_or_fails(tmp_path, text, good, "leaves the island band")
 
 
 def test_vddl_track_whole(tmp_path):
