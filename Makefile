@@ -35,16 +35,16 @@ extract:
 	$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
 
 # TESTS AND SIGNOFF
-# The pending list is printed before the verdict is judged, so that it shows
-# in every run that reaches signoff.
+# The pending list is printed first, so that it shows in every run, also
+# one that pytest stops.
 test: all
+	echo "--- signoff/pending"
+	cat signoff/pending
 	$(call timed,pytest,python3 -m pytest -q tests)
 	start=$$(date +%s); \
 	status=0; \
 	signoff run $(CONFIG) | tee build/signoff.out || status=$$?; \
 	echo "signoff $$(( $$(date +%s) - start ))" >> $(TIMES); \
-	echo "--- signoff/pending"; \
-	cat signoff/pending; \
 	verdict=$$(tail -n 1 build/signoff.out); \
 	if [[ $$status -ne 0 || ( $$verdict != "SIGNOFF PASS "* && $$verdict != "SIGNOFF OPEN "* ) ]]; then \
 		echo "signoff ended with '$$verdict', exit code $$status" >&2; \
