@@ -38,10 +38,10 @@ extract:
 # The pending list is printed first, so that it shows in every run, also
 # one that pytest stops.
 test: all
-	echo "--- signoff/pending"
-	cat signoff/pending
+	@echo "--- signoff/pending"
+	@cat signoff/pending
 	$(call timed,pytest,python3 -m pytest -q tests)
-	start=$$(date +%s); \
+	@start=$$(date +%s); \
 	status=0; \
 	signoff run $(CONFIG) | tee build/signoff.out || status=$$?; \
 	echo "signoff $$(( $$(date +%s) - start ))" >> $(TIMES); \
