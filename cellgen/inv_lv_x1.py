@@ -76,20 +76,20 @@ def build(template):
     tap_high = tap_low + nm(tap_band[1] - tap_band[0])
     tap_half = nm(template["frame"]["tap_width"]) // 2
     cell.tap(source_left - tap_half, tap_low, source_left + tap_half, tap_high, "VDDL")
-    tap_implant_half = max(tap_half + implant, rule("implant_width") // 2 + 5)
+    tap_implant_half = max(tap_half + implant, (rule("implant_width") + 1) // 2)
     cell.rect("nsdm", source_left - tap_implant_half, tap_low - implant,
               source_left + tap_implant_half, tap_high + implant)
     bar_y = nm(template.vddl_y)
     bar_half = nm(template["vddl"]["width"]) // 2
     mcon_half = rule("mcon") // 2
     via_half = rule("via") // 2
-    source_contact = pfet[1] + rule("diff_contact_end")
-    cell.rect("li1", source_left - li_half, source_contact - contact_end + 5,
-              source_left + li_half, bar_y + mcon_half, "VDDL")
+    cell.rect("li1", source_left - li_half, pfet[1], source_left + li_half, bar_y + mcon_half,
+              "VDDL")
     cell.rect("mcon", source_left - mcon_half, bar_y - mcon_half,
               source_left + mcon_half, bar_y + mcon_half, "VDDL")
     pad_x = via_half + rule("met1_via_enclosure")
-    pad_y = via_half + rule("met1_via_end") + 10
+    pad_area = nm(nm(template.area("met1")))
+    pad_y = max(via_half + rule("met1_via_end"), -(-pad_area // (4 * pad_x) // 5) * 5)
     cell.rect("met1", source_left - pad_x, bar_y - pad_y, source_left + pad_x, bar_y + pad_y,
               "VDDL")
     cell.rect("via", source_left - via_half, bar_y - via_half,

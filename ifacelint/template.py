@@ -20,6 +20,7 @@ REQUIRED = {
     "devices": ["low_side", "high_side", "length", "nfet_min_w", "spec_nfet_min_w"],
     "layers": [],
     "drawing": [],
+    "areas": [],
 }
 
 # SPECIFICATION LIMITS
@@ -57,6 +58,12 @@ class Template:
             return self.data["drawing"][name]
         except KeyError:
             raise TemplateError(f"{self.path}: no rule '{name}' in [drawing]") from None
+
+    def area(self, name):
+        try:
+            return self.data["areas"][name]
+        except KeyError:
+            raise TemplateError(f"{self.path}: no area '{name}' in [areas]") from None
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
@@ -130,6 +137,9 @@ def _check(data, path):
                 raise TemplateError(f"{path}: {name} = {value} is not a non-negative length")
             if not _on_grid(value, grid):
                 raise TemplateError(f"{path}: {name} = {value} is off the {grid} um grid")
+    for name, value in _lengths(data["areas"], "areas."):
+        if not math.isfinite(value) or value <= 0:
+            raise TemplateError(f"{path}: {name} = {value} is not a positive area")
     devices = data["devices"]
     for key in ("length", "nfet_min_w", "spec_nfet_min_w"):
         if not _on_grid(devices[key], grid):

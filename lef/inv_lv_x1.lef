@@ -60,13 +60,13 @@ MACRO inv_lv_x1
       RECT 0.135 0.085 0.305 0.745 ;
       RECT 0.135 4.690 0.305 5.355 ;
       RECT 1.985 0.085 2.155 1.305 ;
-      RECT 1.985 1.790 2.155 3.535 ;
+      RECT 1.985 1.805 2.155 3.535 ;
       RECT 2.905 0.085 3.075 1.305 ;
       RECT 4.125 2.635 4.600 2.805 ;
       RECT 4.295 0.085 4.465 0.745 ;
       RECT 4.295 4.690 4.465 5.355 ;
     LAYER met1 ;
-      RECT 1.940 3.280 2.200 3.620 ;
+      RECT 1.940 3.290 2.200 3.610 ;
   END
 END inv_lv_x1
 

@@ -126,3 +126,8 @@ def test_device_names(tmp_path):
 def test_unknown_layer():
     with pytest.raises(rules.TemplateError, match="no layer 'metal9'"):
         rules.load().layer("metal9")
+
+
+def test_area_positive(tmp_path):
+    with pytest.raises(rules.TemplateError, match="not a positive area"):
+        load_text(tmp_path, changed(r"^met1 = 0\.083", "met1 = 0"))
