@@ -1,3 +1,5 @@
+import math
+
 from cellgen import frame
 from cellgen.draw import Cell, nm
 from cellgen.schematic import device_widths
@@ -30,9 +32,10 @@ def build(template):
     finger = nm(widths["XMN0"])
     if nm(widths["XMN1"]) != finger:
         raise ValueError("inv_lv_x1: the two nfet fingers must have the same width")
-    if finger > nm(max_finger(template)):
+    widest = max_finger(template)
+    if finger > nm(widest):
         raise ValueError(f"inv_lv_x1: nfet finger {widths['XMN0']} um is wider than the "
-                         f"{max_finger(template)} um that the cell holds")
+                         f"{widest} um that the cell holds")
     pfet_width = nm(widths["XMP0"])
 
     cell = Cell(template, "inv_lv_x1", SITES, "unithddbl")
@@ -88,8 +91,9 @@ def build(template):
     cell.rect("mcon", source_left - mcon_half, bar_y - mcon_half,
               source_left + mcon_half, bar_y + mcon_half, "VDDL")
     pad_x = via_half + rule("met1_via_enclosure")
-    pad_area = nm(nm(template.area("met1")))
-    pad_y = max(via_half + rule("met1_via_end"), -(-pad_area // (4 * pad_x) // 5) * 5)
+    grid = nm(template.grid)
+    half_height = math.ceil(template.area("met1") * 1e6 / (4 * pad_x) / grid) * grid
+    pad_y = max(via_half + rule("met1_via_end"), half_height)
     cell.rect("met1", source_left - pad_x, bar_y - pad_y, source_left + pad_x, bar_y + pad_y,
               "VDDL")
     cell.rect("via", source_left - via_half, bar_y - via_half,

@@ -12,7 +12,6 @@ from cellgen.inv_lv_x1 import max_finger
 from ifacelint import template as rules
 
 ROOT = Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "template" / "sky130_dual.toml"
 CELL = "inv_lv_x1"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
 PORTS = ("A", "Y", "VDDL", "VPWR", "VGND")
@@ -39,7 +38,7 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def load_template(path=TEMPLATE):
+def load_template(path=rules.DEFAULT):
     return rules.load(path)
 
 
