@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -euo pipefail -c
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all install views lef extract test clean
+.PHONY: all install views lef extract characterise liberty test clean
 
 CELLS := tap_dw inv_lv_x1
 CONFIG := signoff/cells.toml
@@ -12,7 +12,7 @@ TIMES := build/times.txt
 # Step timer, appends "step seconds" to build/times.txt
 timed = start=$$(date +%s); $(2); mkdir -p build; echo "$(1) $$(( $$(date +%s) - start ))" >> $(TIMES)
 
-all: install views extract
+all: install views characterise
 
 # PYTHON PACKAGES
 install: $(STAMP)
@@ -33,6 +33,16 @@ lef:
 
 extract:
 	$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
+
+# LIBERTY AND VERILOG
+# The characteriser extracts the cells itself, then runs one ngspice session per
+# cell and corner.
+characterise:
+	$(call timed,characterise,python3 -m characterise --out build $(CELLS))
+
+liberty:
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # TESTS AND SIGNOFF
 # The pending list is printed first, so that it shows in every run, also

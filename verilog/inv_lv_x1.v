@@ -1,4 +1,6 @@
-// Inverter on the low supply VDDL.
+// Inverter on the low supply VDDL, written by python3 -m characterise with delays from the tt Liberty.
+`timescale 1ns / 1ps
+
 module inv_lv_x1 (
 `ifdef USE_POWER_PINS
     inout VDDL,
@@ -10,5 +12,10 @@ module inv_lv_x1 (
 );
 
     assign Y = ~A;
+
+    specify
+        // cell_rise and cell_fall [3][3], at 85 ns input slew and 0.0032 pF load
+        (A => Y) = (134.616, 62.8518);
+    endspecify
 
 endmodule
