@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from characterise import liberty, verilog
+from characterise import liberty, measure, verilog
 from characterise.library import ROOT, LibraryError, load_cells, load_corners
 
 CONFIG = "signoff/cells.toml"
@@ -99,7 +99,8 @@ def main(argv=None):
             path = out / "verilog" / f"{name}.v"
             verilog.write(path, cell, written[0], corners[0])
             written.append(path)
-    except (RuntimeError, OSError, LibraryError, liberty.LibertyError, verilog.VerilogError) as error:
+    except (RuntimeError, OSError, LibraryError, liberty.LibertyError, measure.MeasureError,
+            verilog.VerilogError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -24,7 +24,8 @@ def lef_area(path, cell):
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LibertyError(f"no LEF {path} for {cell}") from None
-    found = re.search(rf"(?s)\bMACRO\s+{re.escape(cell)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text)
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text)
+    found = macro and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1])
     if not found:
         raise LibertyError(f"{path} gives no SIZE for {cell}")
     return round(float(found[1]) * float(found[2]), 6)

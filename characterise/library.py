@@ -124,7 +124,7 @@ def _index(values, what, name):
     if not isinstance(values, list) or len(values) < 2:
         raise LibraryError(f"{name}: {what} needs two or more points")
     for value in values:
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise LibraryError(f"{name}: {what} holds {value!r}, not a positive number")
     if any(after <= before for before, after in zip(values, values[1:])):
         raise LibraryError(f"{name}: {what} does not rise strictly")
@@ -150,6 +150,11 @@ def load_cells(path=CELLS):
         if unknown or missing:
             raise LibraryError(f"{path}: {name} has unknown keys {sorted(unknown)} or lacks {sorted(missing)}")
         pins, outputs = data["pins"], data["outputs"]
+        if not isinstance(pins, dict) or not isinstance(outputs, dict):
+            raise LibraryError(f"{path}: {name} pins and outputs must be tables")
+        for output, function in outputs.items():
+            if not isinstance(function, str):
+                raise LibraryError(f"{path}: {name} output {output} has function {function!r}, not a string")
         for pin, supply in pins.items():
             if supply not in SUPPLIES or supply == "VGND":
                 raise LibraryError(f"{path}: {name} pin {pin} is on {supply!r}, not VPWR or VDDL")

@@ -68,15 +68,33 @@ def level(supply, pct):
     return supply * pct / 100
 
 
+def _rails(supply, edge):
+    _check_supply(supply)
+    if edge not in EDGES:
+        raise MeasureError(f"edge {edge!r} is not rise or fall")
+    return ((0.0, supply) if edge == "rise" else (supply, 0.0)), SETTLE_FRACTION * supply
+
+
+def check_start(values, supply, edge, what="output"):
+    (start, _), tolerance = _rails(supply, edge)
+    if not values:
+        raise MeasureError(f"{what} has no points")
+    if not abs(values[0] - start) <= tolerance:
+        raise MeasureError(f"{what} starts at {values[0]:.4g} V, not within {tolerance:.3g} V of {start:g} V")
+
+
+def check_end(values, supply, edge, what="output"):
+    (_, end), tolerance = _rails(supply, edge)
+    if not values:
+        raise MeasureError(f"{what} has no points")
+    if not abs(values[-1] - end) <= tolerance:
+        raise MeasureError(f"{what} ends at {values[-1]:.4g} V, not within {tolerance:.3g} V of {end:g} V")
+
+
 def check_settled(values, supply, edge, what="output"):
     """The waveform must start at one rail and end within SETTLE_FRACTION of the other."""
-    _check_supply(supply)
-    start, end = (0.0, supply) if edge == "rise" else (supply, 0.0)
-    tolerance = SETTLE_FRACTION * supply
-    if abs(values[0] - start) > tolerance:
-        raise MeasureError(f"{what} starts at {values[0]:.4g} V, not within {tolerance:.3g} V of {start:g} V")
-    if abs(values[-1] - end) > tolerance:
-        raise MeasureError(f"{what} ends at {values[-1]:.4g} V, not within {tolerance:.3g} V of {end:g} V")
+    check_start(values, supply, edge, what)
+    check_end(values, supply, edge, what)
 
 
 def delay(times, input_wave, output_wave, input_supply, output_supply, input_edge, output_edge,

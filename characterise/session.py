@@ -12,7 +12,7 @@ from characterise.ngspice import NgspiceError, Session, models_path
 # LIMITS
 TAIL_FACTOR = 6            # window after the ramp, in delays plus slews of the point before
 FIRST_TAIL = 20e-9         # window after the ramp where no point came before
-WINDOW_TRIES = 8           # doublings of a window before the point fails
+WINDOW_TRIES = 8           # transients of one point, each window twice the last
 STEPS_PER_RAMP = 40
 STEPS_PER_WINDOW = 2000
 START = 1e-9               # input edge starts here, after a flat stretch
@@ -106,8 +106,9 @@ class Runner:
             self.transients += 1
             times = self.session.vector("time")
             wave = self.session.vector(output.lower())
+            measure.check_start(wave, self.volts(output), expected, output)
             try:
-                measure.check_settled(wave, self.volts(output), expected, output)
+                measure.check_end(wave, self.volts(output), expected, output)
             except measure.MeasureError:
                 self.session.command("destroy all")
                 tail *= 2
@@ -121,7 +122,6 @@ class Runner:
                 "start": start,
                 "end": end,
                 "output_edge": expected,
-                "tail": tail,
             }
             self.session.command("destroy all")
             return found
@@ -136,7 +136,7 @@ class Runner:
         out_edge = wave["output_edge"]
         delay = measure.delay(times, wave["input"], wave["output"], input_volts, output_volts, edge, out_edge)
         out_slew = measure.slew(times, wave["output"], output_volts, out_edge)
-        switch = measure.crossing(times, wave["input"], measure.level(input_volts, 50), edge)
+        switch = measure.crossing(times, wave["input"], measure.level(input_volts, measure.Thresholds().delay_pct), edge)
         volts = {supply: self.corner.volts(supply) for supply in ("VPWR", "VDDL")}
         before = sum(leakage[_key(wave["start"])].values())
         after = sum(leakage[_key(wave["end"])].values())
@@ -149,7 +149,6 @@ class Runner:
             "energy": energy,
             "capacitance": abs(charge) / input_volts,
             "output_edge": out_edge,
-            "tail": wave["tail"],
         }
 
     def table(self, pin, output, side, edge, leakage):
@@ -258,7 +257,7 @@ def main(argv=None):
             raise CharacteriseError(f"no corner {args.corner}")
         result = characterise(cells[args.cell], corners[args.corner], args.netlist, args.folder)
     except (CharacteriseError, LibraryError, NgspiceError, measure.MeasureError, OSError) as error:
-        print(f"characterise: {args.cell} at {args.corner}: {error}", file=sys.stderr)
+        print(error, file=sys.stderr)
         return 1
     print(f"{args.cell} at {args.corner}: {result['transients']} transients")
     return 0

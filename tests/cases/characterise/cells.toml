@@ -1,0 +1,15 @@
+[tap_dw]
+physical = true
+
+[inv_lv_x1]
+pins = {A = "VDDL", Y = "VDDL"}
+outputs = {Y = "!A"}
+slews_ns = [5, 85]
+loads_ff = [0.5, 3.2]
+
+# No such cell is drawn: clamp_x1 only gives the arc tests a second input.
+[clamp_x1]
+pins = {A = "VDDL", SLEEP = "VPWR", X = "VDDL"}
+outputs = {X = "A&!SLEEP"}
+slews_ns = [5, 85]
+loads_ff = [0.5, 3.2]

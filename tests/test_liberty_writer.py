@@ -1,0 +1,156 @@
+import copy
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from characterise import liberty, verilog
+from characterise.library import ROOT, load_cells, load_corners
+from characterise.liberty import LibertyError
+from characterise.verilog import VerilogError
+
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+RESULT = json.loads((CASES / "inv_lv_x1_tt.json").read_text())
+COMMITTED = ROOT / "lib" / "dual_tt_025C_1v80_0v50.lib"
+LEF = ROOT / "lef" / "inv_lv_x1.lef"
+
+# SIDE STATES
+# Each side is the worse at one of the two points, so the pick must go point by point.
+SLEEP_LOW = {"side": {"SLEEP": 0}, "delay": [[1e-9, 4e-9]], "slew": [[10e-9, 40e-9]], "energy": [[1e-15, 4e-15]]}
+SLEEP_HIGH = {"side": {"SLEEP": 1}, "delay": [[2e-9, 3e-9]], "slew": [[20e-9, 30e-9]], "energy": [[2e-15, 3e-15]]}
+
+
+def write_inverter(tmp_path, result):
+    cell = load_cells(CASES / "cells.toml")["inv_lv_x1"]
+    path = tmp_path / "lib" / "dual_tt_025C_1v80_0v50.lib"
+    text = liberty.write(path, load_corners()[0], {cell.name: cell}, {cell.name: result}, {cell.name: 25.024})
+    return path, text
+
+
+def pin_figure(text, name):
+    return float(re.search(rf"\b{name} : ([^;]+);", text)[1])
+
+
+# WORST SIDE
+
+@pytest.mark.parametrize("arcs", [[SLEEP_LOW, SLEEP_HIGH], [SLEEP_HIGH, SLEEP_LOW]])
+def test_worst_side_brings_its_slew_and_energy(arcs):
+    assert liberty.worst_side(arcs) == {
+        "delay": [[2e-9, 4e-9]],
+        "slew": [[20e-9, 40e-9]],
+        "energy": [[2e-15, 4e-15]],
+    }
+
+
+def test_worst_side_empty_raises():
+    with pytest.raises(LibertyError):
+        liberty.worst_side([])
+
+
+def test_worst_side_nan_raises():
+    broken = {**SLEEP_HIGH, "delay": [[math.nan, 3e-9]]}
+    with pytest.raises(ValueError):
+        liberty.worst_side([SLEEP_LOW, broken])
+
+
+def test_worst_side_shapes_differ_raises():
+    with pytest.raises(LibertyError, match="different sizes"):
+        liberty.worst_side([SLEEP_LOW, {**SLEEP_HIGH, "delay": [[2e-9]]}])
+
+
+# WRITER
+
+@pytest.mark.parametrize("rise, fall", [(3.3e-15, 3.1e-15), (3.1e-15, 3.3e-15)])
+def test_capacitance_is_larger_edge(tmp_path, rise, fall):
+    result = copy.deepcopy(RESULT)
+    for arc in result["arcs"]:
+        arc["capacitance"][1][1] = rise if arc["input_edge"] == "rise" else fall
+    _, text = write_inverter(tmp_path, result)
+    assert pin_figure(text, "capacitance") == pytest.approx(3.3e-3)
+    assert pin_figure(text, "rise_capacitance") == pytest.approx(rise * 1e12)
+    assert pin_figure(text, "fall_capacitance") == pytest.approx(fall * 1e12)
+
+
+def test_tables_follow_output_edge(tmp_path):
+    path, _ = write_inverter(tmp_path, RESULT)
+    falling_input = next(arc for arc in RESULT["arcs"] if arc["input_edge"] == "fall")
+    value, slew, load, row, column = verilog.table_entry(path, "inv_lv_x1", "Y", "A", "cell_rise")
+    assert value == pytest.approx(falling_input["delay"][1][1] * 1e9)
+    assert (slew, load, row, column) == (85.0, pytest.approx(0.0032), 1, 1)
+
+
+def test_nan_figure_raises(tmp_path):
+    result = copy.deepcopy(RESULT)
+    result["arcs"][0]["slew"][0][1] = math.nan
+    with pytest.raises(LibertyError, match="non-finite"):
+        write_inverter(tmp_path, result)
+
+
+def test_result_of_other_corner_raises(tmp_path):
+    with pytest.raises(LibertyError, match="is of inv_lv_x1 at ss"):
+        write_inverter(tmp_path, {**RESULT, "corner": "ss"})
+
+
+def test_missing_result_raises(tmp_path):
+    cell = load_cells(CASES / "cells.toml")["inv_lv_x1"]
+    with pytest.raises(LibertyError, match="no characterisation result"):
+        liberty.write(tmp_path / "none.lib", load_corners()[0], {cell.name: cell}, {}, {cell.name: 25.024})
+    assert not (tmp_path / "none.lib").exists()
+
+
+# LEF AREA
+
+def test_lef_area():
+    assert liberty.lef_area(LEF, "inv_lv_x1") == pytest.approx(4.6 * 5.44)
+
+
+def test_lef_missing_raises(tmp_path):
+    with pytest.raises(LibertyError, match="no LEF"):
+        liberty.lef_area(tmp_path / "inv_lv_x1.lef", "inv_lv_x1")
+
+
+def test_lef_without_size_raises(tmp_path):
+    lef = tmp_path / "inv_lv_x1.lef"
+    lef.write_text(re.sub(r"(?m)^\s*SIZE .*\n", "", LEF.read_text()))
+    with pytest.raises(LibertyError, match="gives no SIZE"):
+        liberty.lef_area(lef, "inv_lv_x1")
+
+
+def test_lef_size_of_next_macro_raises(tmp_path):
+    lef = tmp_path / "both.lef"
+    without = re.sub(r"(?m)^\s*SIZE .*\n", "", LEF.read_text())
+    lef.write_text(without + (ROOT / "lef" / "tap_dw.lef").read_text())
+    with pytest.raises(LibertyError, match="gives no SIZE"):
+        liberty.lef_area(lef, "inv_lv_x1")
+
+
+# COMMITTED LIBERTY
+
+def committed_middle(kind):
+    """Middle entry of a table in the committed file, read straight from its text."""
+    block = re.search(rf'{kind} \("inv_lv_x1_\d+x\d+"\) \{{\s*values \((.*?)\);', COMMITTED.read_text(), re.S)[1]
+    rows = [[float(word) for word in row.split(",")] for row in re.findall(r'"([^"]*)"', block)]
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_committed_middle_entry(kind):
+    cell = load_cells()["inv_lv_x1"]
+    middle = len(cell.slews_ns) // 2, len(cell.loads_ff) // 2
+    value, slew, load, row, column = verilog.table_entry(COMMITTED, "inv_lv_x1", "Y", "A", kind)
+    assert value == committed_middle(kind)
+    assert (row, column) == middle
+    assert slew == cell.slews_ns[middle[0]]
+    assert load == pytest.approx(cell.loads_ff[middle[1]] * 1e-3)
+
+
+def test_committed_missing_cell_raises():
+    with pytest.raises(VerilogError, match="holds no cell nokit_inv"):
+        verilog.table_entry(COMMITTED, "nokit_inv", "Y", "A", "cell_rise")
+
+
+def test_missing_liberty_raises(tmp_path):
+    with pytest.raises(VerilogError, match="no Liberty"):
+        verilog.table_entry(tmp_path / "dual_tt_025C_1v80_0v50.lib", "inv_lv_x1", "Y", "A", "cell_rise")

@@ -11,11 +11,11 @@ make
 make test
 ```
 
-`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw` and `inv_lv_x1`), building the GDS and LEF of every cell and extracting their netlists. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw` and `inv_lv_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
 
 ## Tools
 
-The machine provides Magic, Netgen, ngspice 45, KLayout, OpenROAD and the sign-off command `signoff` (see `signoff help`). The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
+The machine provides Magic, Netgen, ngspice 45 with its shared library libngspice, KLayout, OpenROAD and the sign-off command `signoff` (see `signoff help`). The characteriser drives libngspice through ctypes, one session per cell and corner. The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
 
 `signoff run signoff/cells.toml` is the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that all that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -31,7 +31,7 @@ The package is installed in editable mode into the machine's Python 3.11. Its de
 | `cellgen/` | gdstk layout generator, one module per cell |
 | `cells/` | SPICE schematic of each cell, written apart from the layout |
 | `ifacelint/` | the QA kit |
-| `characterise/` | ngspice characteriser, Liberty and Verilog writers |
+| `characterise/` | ngspice characteriser, Liberty and Verilog writers, and `cells.toml`, which gives each cell's pins, function and index points |
 | `benches/` | ngspice benches for the specification rows |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration and the pending list |
@@ -45,10 +45,12 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages once, builds GDS and LEF of every cell and extracts their netlists |
+| `make` | installs the Python packages once, builds GDS and LEF of every cell, extracts their netlists and characterises them into `build/lib` and `build/verilog` |
 | `make test` | `make`, then pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
 | `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
 | `make lef` | copies the rebuilt LEF into `lef/` after a layout change |
 | `make extract` | `signoff extract`, which writes `build/extracted/CELL.spice` |
+| `make characterise` | `python3 -m characterise`: extraction, one ngspice session per cell and corner in parallel, then Liberty and Verilog |
+| `make liberty` | copies the rebuilt Liberty and Verilog into `lib/` and `verilog/` after a change |
 
 Each step's elapsed time is appended to `build/times.txt`.
