@@ -157,12 +157,22 @@ def write(path, corner, cells, results, areas):
     return text
 
 
-def _pg_pins(supplies):
+def pg_type(supply, related):
+    """VGND is the ground. A supply that no signal pin relates to only biases the frame wells."""
+    if supply == "VGND":
+        return "primary_ground"
+    return "primary_power" if supply in related else "nwell"
+
+
+def _pg_pins(supplies, related):
     lines = []
     for supply in supplies:
-        kind = "primary_ground" if supply == "VGND" else "primary_power"
+        kind = pg_type(supply, related)
         lines += [f"    pg_pin (\"{supply}\") {{", f"      voltage_name : \"{supply}\";",
-                  f"      pg_type : \"{kind}\";", "    }"]
+                  f"      pg_type : \"{kind}\";"]
+        if kind == "nwell":
+            lines.append("      physical_connection : \"device_layer\";")
+        lines.append("    }")
     return lines
 
 
@@ -170,7 +180,7 @@ def _cell(cell, corner, result, area, shapes):
     lines = [f"  cell (\"{cell.name}\") {{", f"    area : {_number(area)};"]
     if cell.physical:
         return lines + ["    dont_touch : true;", "    dont_use : true;",
-                        *_pg_pins(["VPWR", "VGND"]), "  }"]
+                        *_pg_pins(["VPWR", "VGND"], {"VPWR"}), "  }"]
     if result is None:
         raise LibertyError(f"no characterisation result for {cell.name} at {corner.name}")
     if result["corner"] != corner.name or result["cell"] != cell.name:
@@ -178,7 +188,7 @@ def _cell(cell, corner, result, area, shapes):
     if tuple(result["slews_ns"]) != cell.slews_ns or tuple(result["loads_ff"]) != cell.loads_ff:
         raise LibertyError(f"the result for {cell.name} at {corner.name} has other index points")
     template = shapes[(cell.slews_ns, cell.loads_ff)]
-    lines += _pg_pins(SUPPLIES)
+    lines += _pg_pins(SUPPLIES, set(cell.pins.values()))
 
     # LEAKAGE
     states = result["leakage"]

@@ -61,7 +61,8 @@ library ("dual_ss_025C_1v62_0v50") {
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
-      pg_type : "primary_power";
+      pg_type : "nwell";
+      physical_connection : "device_layer";
     }
     pg_pin ("VGND") {
       voltage_name : "VGND";

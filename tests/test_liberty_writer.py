@@ -100,6 +100,26 @@ def test_missing_result_raises(tmp_path):
     assert not (tmp_path / "none.lib").exists()
 
 
+# SUPPLY PINS
+# signoff's liberty check passes any pg_type on VDDL, so the writer's choice is held here.
+
+@pytest.mark.parametrize("supply, related, kind", [
+    ("VGND", {"VDDL"}, "primary_ground"),
+    ("VDDL", {"VDDL"}, "primary_power"),
+    ("VPWR", {"VDDL"}, "nwell"),
+    ("VPWR", {"VDDL", "VPWR"}, "primary_power"),
+    ("VDDL", {"VPWR"}, "nwell"),
+])
+def test_pg_type(supply, related, kind):
+    assert liberty.pg_type(supply, related) == kind
+
+
+def test_written_pg_pins(tmp_path):
+    _, text = write_inverter(tmp_path, RESULT)
+    found = dict(re.findall(r'pg_pin \("(\w+)"\) \{\s*voltage_name : "\w+";\s*pg_type : "(\w+)";', text))
+    assert found == {"VDDL": "primary_power", "VPWR": "nwell", "VGND": "primary_ground"}
+
+
 # LEF AREA
 
 def test_lef_area():

@@ -45,6 +45,8 @@ Each cell is characterised on the netlist that `signoff extract` writes, with th
 
 The default gmin of 1e-12 S draws about 0.5 pA per node at 0.5 V, which would double the leakage of inv_lv_x1, so every characterisation run uses 1e-15 S.
 
+A and Y of inv_lv_x1 take VDDL as their related power pin, and VDDL is the cell's primary power. VPWR only ties the frame wells there, so its pg_pin has pg_type nwell. signoff's liberty check accepts any pg_type on VDDL, so the pytest suite holds these types.
+
 tap_dw is written to Liberty as a physical cell with its area and the pg_pins VPWR and VGND, marked `dont_use` and `dont_touch`. signoff's liberty check and OpenSTA accept it.
 
 ### inv_lv_x1

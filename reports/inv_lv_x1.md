@@ -2,7 +2,7 @@
 
 inv_lv_x1 is the low-side inverter of our dual-supply library. It gives Y = !A from VDDL = 0.5 V, where its pfet conducts in subthreshold, and it is drawn double height, 4.60 um by 5.44 um, so that it abuts sky130_fd_sc_hd cells in their rows. We set it beside the kit's smallest inverter, sky130_fd_sc_hd__inv_1, which runs on VPWR = 1.8 V. Each cell runs on its own supply into the same load, at tt and 25 C. Both were simulated by our own characteriser on extracted netlists, at an input slew of 5 ns (20% to 80%, straight ramp) and a load of 3.2 fF, which is one inv_lv_x1 input. The netlist of inv_lv_x1 is the one that `make extract` left in the build folder. The kit cell is extracted afresh by `signoff extract signoff/cells.toml sky130_fd_sc_hd__inv_1` and run inside a wrapper that ties VPB to VPWR and VNB to VGND. The kit's tables stop at 1.5 ns, so its Liberty figures are given at its nearest grid point, and our method is checked against them at a point inside its tables.
 
-This note was written by `python3 -m characterise.compare --report reports/inv_lv_x1.md` at commit b8639b0, with uncommitted changes to characterise/compare.py and tests/test_compare.py.
+This note was written by `python3 -m characterise.compare --report reports/inv_lv_x1.md` at commit 0b43c88, on a clean tree.
 
 ## Results
 
