@@ -49,8 +49,8 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - Characterising 10 arcs on 5 by 5 tables at 2 corners takes 500 transients. At 8.7 s each, the study deck's time with its model load, that is 36 min on 2 cores, and the budget came to 71 min before any fault ran.
      - high
      - All points of one cell and corner run in one ngspice session, and each transient is sized from the delay of the point before. Every step is timed in CI on 2 cores.
-     - the budget note, naming the CI run that measured it
-     - open until the characteriser is built (issue 3)
+     - the characterisation rows of ``doc/budget.md``, timed in CI on 8 and on 2 cores
+     - covered for inv_lv_x1 (25 s on 8 cores, 26 s on 2). The whole library is an estimate until its cells exist.
    * - DR-7
      - A layout fault rebuilt through ``make`` characterises every cell again, which adds about 38 min per fault on 2 cores.
      - medium
