@@ -85,6 +85,14 @@ def test_pin_supply(tmp_path, supply, message):
     cells_or_fail(tmp_path, text, message)
 
 
+@pytest.mark.parametrize("before, after, message", [
+    ('pins = {A = "VDDL", Y = "VDDL"}', 'pins = ["A", "Y"]', "pins and outputs must be tables"),
+    ('outputs = {Y = "!A"}', "outputs = {Y = 1}", "has function 1, not a string"),
+])
+def test_wrong_types(tmp_path, before, after, message):
+    cells_or_fail(tmp_path, changed(CELLS_TEXT, before, after), message)
+
+
 def test_output_not_in_pins(tmp_path):
     text = changed(CELLS_TEXT, 'outputs = {Y = "!A"}', 'outputs = {Z = "!A"}')
     cells_or_fail(tmp_path, text, "output Z has no supply in pins")
