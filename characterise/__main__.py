@@ -1,12 +1,11 @@
 import argparse
-import json
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from characterise import liberty, measure, verilog
+from characterise import liberty, measure, session, verilog
 from characterise.library import ROOT, LibraryError, load_cells, load_corners
 
 CONFIG = "signoff/cells.toml"
@@ -20,22 +19,6 @@ def extract(cells, config):
     done = subprocess.run(["signoff", "extract", config, *cells], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"signoff extract exit code {done.returncode}: {(done.stdout + done.stderr).strip()}")
-
-
-def run_session(cell, corner, netlist, folder):
-    """One cell at one corner in its own process, so that each holds one libngspice."""
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "result.json"
-    result.unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([sys.executable, "-m", "characterise.session", cell, corner,
-                           "--netlist", str(netlist), "--folder", str(folder)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    (folder / "session.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not result.is_file():
-        detail = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
-        raise RuntimeError(f"{cell} at {corner}: {detail}")
-    return json.loads(result.read_text())
 
 
 def main(argv=None):
@@ -73,7 +56,7 @@ def main(argv=None):
         runs = [(cell, corner) for cell in chosen.values() if not cell.physical for corner in corners]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {(cell.name, corner.name): pool.submit(
-                run_session, cell.name, corner.name, out / "extracted" / f"{cell.name}.spice",
+                session.run_in_process, cell.name, corner.name, out / "extracted" / f"{cell.name}.spice",
                 out / "characterise" / cell.name / corner.name) for cell, corner in runs}
         failures = []
         results = {}

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from characterise import measure, session
+from characterise import liberty, measure, session
 from characterise.library import CELLS, ROOT, LibraryError, evaluate, load_cells, load_corners
 from characterise.ngspice import NgspiceError, Session
 
@@ -140,11 +140,7 @@ def _state(when, inputs, where):
         state[pin] = 0 if term.startswith("!") else 1
     if set(state) != set(inputs):
         raise CompareError(f"{where}: leakage state {when} does not name every input")
-    return state_key(state)
-
-
-def state_key(state):
-    return ",".join(f"{pin}={value}" for pin, value in sorted(state.items()))
+    return session.state_key(state)
 
 
 def read_liberty(path, cell, pin="A", output="Y"):
@@ -269,16 +265,10 @@ def liberty_figures(cell, slew, load):
 
 
 def lef_size(path, cell):
-    """Width and height in um from the SIZE statement of one MACRO."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CompareError(f"cannot read {path}: {error}") from None
-    block = re.search(rf"(?s)\bMACRO\s+{re.escape(cell)}\s(.*?)\bEND\s+{re.escape(cell)}\b", text)
-    size = block and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1])
-    if not size:
-        raise CompareError(f"{path} gives no SIZE for {cell}")
-    return float(size[1]), float(size[2])
+        return liberty.lef_size(path, cell)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 # ENERGY
@@ -411,12 +401,7 @@ def _subprocess(arguments, folder, log):
 
 
 def run_session(cell, cells, netlist, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "result.json"
-    result.unlink(missing_ok=True)
-    _subprocess(["characterise.session", cell, CORNER, "--netlist", str(netlist), "--folder", str(folder),
-                 "--cells", str(cells)], folder, "session.txt")
-    return json.loads(result.read_text())
+    return session.run_in_process(cell, CORNER, netlist, folder, cells)
 
 
 def run_cycle_process(job, folder):
@@ -435,7 +420,7 @@ def parallel(jobs):
     for name, future in futures.items():
         try:
             results[name] = future.result()
-        except (CompareError, OSError, ValueError) as error:
+        except (CompareError, session.CharacteriseError, OSError, ValueError) as error:
             failures.append(f"{name}: {error}")
     if failures:
         raise CompareError("; ".join(failures))
@@ -476,7 +461,7 @@ def simulated(result, slew_ns, load_ff):
 
 
 def simulated_leakage(result):
-    return {state_key(entry["state"]): sum(entry["power"].values()) for entry in result["leakage"]}
+    return {session.state_key(entry["state"]): sum(entry["power"].values()) for entry in result["leakage"]}
 
 
 def git_state(report):

@@ -18,8 +18,8 @@ class LibertyError(ValueError):
     pass
 
 
-def lef_area(path, cell):
-    """Width times height from the SIZE statement of a cell's LEF, in um2."""
+def lef_size(path, cell):
+    """Width and height in um from the SIZE statement of one MACRO."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -28,7 +28,13 @@ def lef_area(path, cell):
     found = macro and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1])
     if not found:
         raise LibertyError(f"{path} gives no SIZE for {cell}")
-    return round(float(found[1]) * float(found[2]), 6)
+    return float(found[1]), float(found[2])
+
+
+def lef_area(path, cell):
+    """Width times height of a cell's LEF, in um2."""
+    width, height = lef_size(path, cell)
+    return round(width * height, 6)
 
 
 def _number(value):

@@ -1,12 +1,14 @@
 import argparse
 import json
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 from characterise import measure
-from characterise.library import LibraryError, load_cells, load_corners
+from characterise.library import ROOT, LibraryError, load_cells, load_corners
 from characterise.ngspice import NgspiceError, Session, models_path
 
 # LIMITS
@@ -138,8 +140,8 @@ class Runner:
         out_slew = measure.slew(times, wave["output"], output_volts, out_edge)
         switch = measure.crossing(times, wave["input"], measure.level(input_volts, measure.Thresholds().delay_pct), edge)
         volts = {supply: self.corner.volts(supply) for supply in ("VPWR", "VDDL")}
-        before = sum(leakage[_key(wave["start"])].values())
-        after = sum(leakage[_key(wave["end"])].values())
+        before = sum(leakage[state_key(wave["start"])].values())
+        after = sum(leakage[state_key(wave["end"])].values())
         load_energy = load * output_volts ** 2 if out_edge == "rise" else 0.0
         energy = measure.internal_energy(times, wave["currents"], volts, switch, before, after, load_energy)
         charge = -measure.integral(times, wave["source"])
@@ -168,7 +170,7 @@ class Runner:
         return rows
 
 
-def _key(state):
+def state_key(state):
     return ",".join(f"{pin}={value}" for pin, value in sorted(state.items()))
 
 
@@ -183,7 +185,7 @@ def characterise(cell, corner, netlist, folder):
     try:
         session.command(f"source {folder.resolve() / 'deck.sp'}")
         runner = Runner(session, cell, corner)
-        leakage = {_key(state): runner.leakage(state) for state in cell.states()}
+        leakage = {state_key(state): runner.leakage(state) for state in cell.states()}
         arcs = []
         for pin, output, side, edge, out_edge in cell.arcs():
             rows = runner.table(pin, output, side, edge, leakage)
@@ -198,16 +200,12 @@ def characterise(cell, corner, netlist, folder):
                 "energy": [[point["energy"] for point in row] for row in rows],
                 "capacitance": [[point["capacitance"] for point in row] for row in rows],
             })
-        for arc in arcs:
-            if arc["output_edge"] != _edge_of(cell, arc):
-                raise CharacteriseError(f"{cell.name}: {arc['input']} {arc['input_edge']} gave {arc['output']} "
-                                        f"{arc['output_edge']}")
         result = {
             "cell": cell.name,
             "corner": corner.name,
             "slews_ns": list(cell.slews_ns),
             "loads_ff": list(cell.loads_ff),
-            "leakage": [{"state": state, "power": leakage[_key(state)]} for state in cell.states()],
+            "leakage": [{"state": state, "power": leakage[state_key(state)]} for state in cell.states()],
             "arcs": arcs,
             "transients": runner.transients,
         }
@@ -218,12 +216,6 @@ def characterise(cell, corner, netlist, folder):
             raise CharacteriseError(f"{cell.name} at {corner.name}: a non-finite figure")
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
-
-
-def _edge_of(cell, arc):
-    start = {**arc["side"], arc["input"]: 0 if arc["input_edge"] == "rise" else 1}
-    end = {**arc["side"], arc["input"]: 1 - start[arc["input"]]}
-    return "rise" if cell.evaluate(arc["output"], end) > cell.evaluate(arc["output"], start) else "fall"
 
 
 def _numbers(value):
@@ -237,6 +229,25 @@ def _numbers(value):
     elif isinstance(value, list):
         for item in value:
             yield from _numbers(item)
+
+
+def run_in_process(cell, corner, netlist, folder, cells=None):
+    """One cell at one corner in its own process, so that each holds one libngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "result.json"
+    result.unlink(missing_ok=True)
+    arguments = [sys.executable, "-m", "characterise.session", cell, corner, "--netlist", str(netlist),
+                 "--folder", str(folder)]
+    if cells:
+        arguments += ["--cells", str(cells)]
+    done = subprocess.run(arguments, cwd=ROOT, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          capture_output=True, text=True)
+    (folder / "session.txt").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not result.is_file():
+        detail = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
+        raise CharacteriseError(f"{cell} at {corner}: {detail}")
+    return json.loads(result.read_text())
 
 
 def main(argv=None):

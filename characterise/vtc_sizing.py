@@ -9,6 +9,7 @@ import tempfile
 from pathlib import Path
 
 from cellgen.inv_lv_x1 import max_finger
+from characterise.ngspice import ERROR_LINE, NgspiceError, kit_init_lines, models_path
 from ifacelint import template as rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,16 +27,6 @@ RAMP_STEP_SECONDS = 1e-6
 TAG = "vtc_"
 POINT_LINE = re.compile(r"vtc_point (\d+\.\d+) (\S+)")
 METHOD_LINE = re.compile(r"vtc_method (dc|tran) (\S+)")
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|failed!|interrupted due to error|no simulations run|timestep too small|"
-    r"singular matrix|no such (vector|variable|command)|undefined parameter|unable to open|could not find|"
-    r"not a valid .* line",
-    re.I,
-)
-
-
-class NgspiceError(RuntimeError):
-    pass
 
 
 def load_template(path=rules.DEFAULT):
@@ -97,8 +88,7 @@ def _instance(ports):
 def _header(title, corner, temp):
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    return [f"* {title}", f".lib {models} {corner}", f".temp {temp:g}"]
+    return [f"* {title}", f".lib {models_path()} {corner}", f".temp {temp:g}"]
 
 
 def _supplies(vddl, vdd):
@@ -109,8 +99,7 @@ def _supplies(vddl, vdd):
 
 def run_ngspice(deck):
     """Run one deck in batch mode on one thread and return its output. Any error raises NgspiceError."""
-    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "spinit"
-    init = [line for line in spinit.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    init = kit_init_lines()
     with tempfile.TemporaryDirectory(prefix="vtc_") as folder:
         Path(folder, ".spiceinit").write_text("\n".join(init + ["set num_threads=1"]) + "\n")
         Path(folder, "deck.sp").write_text(deck)
