@@ -170,6 +170,17 @@ def pg_type(supply, related):
     return "primary_power" if supply in related else "nwell"
 
 
+def shift_type(cell):
+    """LH for a cell whose inputs are on VDDL and outputs on VPWR, HL for the reverse, else None."""
+    inputs = {cell.pins[pin] for pin in cell.inputs}
+    outputs = {cell.pins[pin] for pin in cell.outputs}
+    if inputs == outputs:
+        return None
+    if len(inputs) > 1 or len(outputs) > 1:
+        raise LibertyError(f"{cell.name} mixes supplies among its inputs or among its outputs")
+    return "LH" if (inputs, outputs) == ({"VDDL"}, {"VPWR"}) else "HL"
+
+
 def _pg_pins(supplies, related):
     lines = []
     for supply in supplies:
@@ -194,6 +205,9 @@ def _cell(cell, corner, result, area, shapes):
     if tuple(result["slews_ns"]) != cell.slews_ns or tuple(result["loads_ff"]) != cell.loads_ff:
         raise LibertyError(f"the result for {cell.name} at {corner.name} has other index points")
     template = shapes[(cell.slews_ns, cell.loads_ff)]
+    shift = shift_type(cell)
+    if shift:
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shift};"]
     lines += _pg_pins(SUPPLIES, set(cell.pins.values()))
 
     # LEAKAGE
@@ -224,6 +238,8 @@ def _cell(cell, corner, result, area, shapes):
             "      direction : input;",
             f"      related_power_pin : \"{cell.pins[pin]}\";",
             "      related_ground_pin : \"VGND\";",
+            *([f"      input_signal_level : \"{cell.pins[pin]}\";", "      level_shifter_data_pin : true;"]
+              if shift else []),
             f"      capacitance : {_number(measure.worst([rise, fall]) * PF)};",
             f"      rise_capacitance : {_number(rise * PF)};",
             f"      fall_capacitance : {_number(fall * PF)};",

@@ -174,3 +174,52 @@ def test_committed_missing_cell_raises():
 def test_missing_liberty_raises(tmp_path):
     with pytest.raises(VerilogError, match="no Liberty"):
         verilog.table_entry(tmp_path / "dual_tt_025C_1v80_0v50.lib", "inv_lv_x1", "Y", "A", "cell_rise")
+
+
+# LEVEL SHIFTERS
+
+def shifter(input_supply, output_supply, extra=None):
+    from characterise.library import Cell
+    pins = {"A": input_supply, "X": output_supply, **(extra or {})}
+    return Cell("shifter", pins=pins, outputs={"X": "A"}, slews_ns=(1.0, 2.0), loads_ff=(1.0, 2.0))
+
+
+@pytest.mark.parametrize("input_supply, output_supply, kind", [
+    ("VDDL", "VPWR", "LH"),
+    ("VPWR", "VDDL", "HL"),
+    ("VDDL", "VDDL", None),
+    ("VPWR", "VPWR", None),
+])
+def test_shift_type(input_supply, output_supply, kind):
+    assert liberty.shift_type(shifter(input_supply, output_supply)) == kind
+
+
+def test_shift_type_mixed_inputs_raises():
+    with pytest.raises(LibertyError, match="mixes"):
+        liberty.shift_type(shifter("VDDL", "VPWR", {"B": "VPWR"}))
+
+
+def test_inverter_is_no_level_shifter(tmp_path):
+    _, text = write_inverter(tmp_path, RESULT)
+    assert "is_level_shifter" not in text
+    assert "input_signal_level" not in text
+
+
+def test_written_level_shifter(tmp_path):
+    cell = load_cells(CASES / "cells.toml")["shift_x1"]
+    result = copy.deepcopy(RESULT)
+    result["cell"] = cell.name
+    for arc in result["arcs"]:
+        arc["output"] = "X"
+        arc["output_edge"] = arc["input_edge"]
+    text = liberty.write(tmp_path / "shift.lib", load_corners()[0], {cell.name: cell}, {cell.name: result},
+                         {cell.name: 35.0})
+    assert "is_level_shifter : true;" in text
+    assert "level_shifter_type : LH;" in text
+    pin_a = re.search(r'pin \("A"\) \{(.*?)\n    \}', text, re.S)[1]
+    assert 'input_signal_level : "VDDL";' in pin_a
+    assert 'related_power_pin : "VDDL";' in pin_a
+    pin_x = re.search(r'pin \("X"\) \{(.*?)\n    \}', text, re.S)[1]
+    assert 'related_power_pin : "VPWR";' in pin_x
+    assert 'related_ground_pin : "VGND";' in pin_x
+    assert "timing_sense : positive_unate;" in text

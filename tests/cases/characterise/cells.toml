@@ -13,3 +13,10 @@ pins = {A = "VDDL", SLEEP = "VPWR", X = "VDDL"}
 outputs = {X = "A&!SLEEP"}
 slews_ns = [5, 85]
 loads_ff = [0.5, 3.2]
+
+# shift_x1 stands for lsup_x1 with the same index points as the cases above.
+[shift_x1]
+pins = {A = "VDDL", X = "VPWR"}
+outputs = {X = "A"}
+slews_ns = [5, 85]
+loads_ff = [0.5, 3.2]
