@@ -227,9 +227,9 @@ def signoff_setup(environ=os.environ, root=ROOT):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not environ.get(name):
             raise ValueError(f"{name} is not set; outside signoff, give --corner")
-    netlist = Path(environ["SIGNOFF_NETLIST"])
-    return Setup(Path(environ["SIGNOFF_HEADER"]), netlist, driver_netlist(netlist, root),
-                 _number(environ, "SIGNOFF_VDD"), _number(environ, "SIGNOFF_VDDL"), Path(environ["SIGNOFF_DIR"]))
+    header, netlist, folder = (Path(environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    return Setup(header, netlist, driver_netlist(netlist, root), _number(environ, "SIGNOFF_VDD"),
+                 _number(environ, "SIGNOFF_VDDL"), folder)
 
 
 def kit_section(process):
