@@ -187,15 +187,41 @@ def test_lowest_vddl_against_longer_window(tmp_path):
     assert not edges_settle(below.x_after_rise, below.x_after_fall, setup.vpwr)
 
 
-def test_static_power_against_operating_point(tmp_path):
+def metered(schematic):
+    """lsup_x1 with a 0 V source in series with every device terminal on VPWR or VDDL.
+
+    Returns the netlist and, for each source, the supply that it meters.
+    """
+    lines, meters = [], {}
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            for index in range(1, 5):
+                if words[index] in ("VPWR", "VDDL"):
+                    name = f"Vm{len(meters)}"
+                    meters[name] = words[index]
+                    lines.append(f"{name} {words[index]} m{len(meters)} 0")
+                    words[index] = f"m{len(meters)}"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n", meters
+
+
+def test_static_power_against_device_currents(tmp_path):
     setup = shifter.own_setup("tt", tmp_path)
     bench = "\n".join(["* lsup bench by hand", *setup.includes(), BENCH.read_text()])
     leak = shifter.simulate(bench, tmp_path, "lsup", ["leak_high_nw", "leak_low_nw"])
 
-    # lsup_x1 alone, A held by a source, at the bench's gmin
+    # lsup_x1 alone at operating points, each device's supply current metered
+    netlist, meters = metered(ROOT / "cells" / "lsup_x1.spice")
+    assert set(meters.values()) == {"VPWR", "VDDL"}
+    (tmp_path / "metered.spice").write_text(netlist)
+    volts = {"VPWR": setup.vpwr, "VDDL": setup.vddl}
+    power = " + ".join(f"{volts[supply]} * i(v.xdut.{name.lower()})" for name, supply in meters.items())
     deck = "\n".join([
-        "* lsup_x1 supply power at operating points",
-        *setup.includes(),
+        "* lsup_x1 supply power as the sum of its device currents",
+        f'.include "{setup.header}"',
+        f'.include "{tmp_path / "metered.spice"}"',
         "Xdut a x vddl vpwr 0 lsup_x1",
         f"Vddl vddl 0 {setup.vddl}",
         f"Vpwr vpwr 0 {setup.vpwr}",
@@ -203,17 +229,17 @@ def test_static_power_against_operating_point(tmp_path):
         ".option gmin=1e-15",
         ".control",
         "op",
-        "let op_high_nw = -(v(vpwr) * i(Vpwr) + v(vddl) * i(Vddl)) * 1e9",
-        "print op_high_nw",
+        f"let devices_high_nw = ({power}) * 1e9",
+        "print devices_high_nw",
         "alter Va 0",
         "op",
-        "let op_low_nw = -(v(vpwr) * i(Vpwr) + v(vddl) * i(Vddl)) * 1e9",
-        "print op_low_nw",
+        f"let devices_low_nw = ({power}) * 1e9",
+        "print devices_low_nw",
         ".endc",
         ".end",
     ]) + "\n"
-    op = shifter.simulate(deck, tmp_path, "op", ["op_high_nw", "op_low_nw"])
+    devices = shifter.simulate(deck, tmp_path, "devices", ["devices_high_nw", "devices_low_nw"])
 
-    assert op["op_high_nw"] > 0 and op["op_low_nw"] > 0
-    assert leak["leak_high_nw"] == pytest.approx(op["op_high_nw"], rel=0.10)
-    assert leak["leak_low_nw"] == pytest.approx(op["op_low_nw"], rel=0.10)
+    assert devices["devices_high_nw"] > 0 and devices["devices_low_nw"] > 0
+    assert leak["leak_high_nw"] == pytest.approx(devices["devices_high_nw"], rel=0.10)
+    assert leak["leak_low_nw"] == pytest.approx(devices["devices_low_nw"], rel=0.10)
