@@ -69,27 +69,60 @@ class Cell:
             boxes.append(self.rect(layer, x - size // 2, y, x + size // 2, y + size, net))
         return boxes
 
+    def contact_row(self, layer, y, x0, x1, net=None):
+        """Squares of one contact layer centred on y, filling x0..x1 at minimum pitch."""
+        size, space = self.rule("contact"), self.rule("contact_space")
+        if layer == "mcon":
+            size = self.rule("mcon")
+        count = (x1 - x0 + space) // (size + space)
+        if count < 1:
+            raise ValueError(f"{self.name}: no room for {layer} at y={y} from {x0} to {x1}")
+        used = count * size + (count - 1) * space
+        left = x0 + (x1 - x0 - used) // 2
+        left -= left % 5
+        boxes = []
+        for i in range(count):
+            x = left + i * (size + space)
+            boxes.append(self.rect(layer, x, y - size // 2, x + size, y + size // 2, net))
+        return boxes
+
     # MOS ROW
-    def mos(self, columns, gates, y0, width, nets):
-        """Diffusion with vertical gates between contact columns.
+    def mos(self, columns, gates, y0, width, nets, length=None, vertical=False):
+        """Diffusion with gates between contact columns.
 
         columns: x centres of the source and drain contact columns, in order.
         gates: x centres of the gates, one between each pair of columns.
         nets: net of each column.
+        length: gate length in nm, one for all gates or one per gate; the
+        template's length by default.
+        vertical: the device is turned by 90 degrees, so that columns and gates
+        are y centres, y0 is the left edge of the diffusion and the gates run
+        horizontally.
         Returns the diffusion box.
         """
         contact = self.rule("contact")
         end = self.rule("diff_contact_enclosure")
-        gate_length = nm(self.template["devices"]["length"])
+        if length is None:
+            length = nm(self.template["devices"]["length"])
+        lengths = length if isinstance(length, (list, tuple)) else [length] * len(gates)
+        if len(lengths) != len(gates):
+            raise ValueError(f"{self.name}: {len(gates)} gates but {len(lengths)} lengths")
+        rect = self.rect
+        if vertical:
+            rect = lambda layer, x0, y0, x1, y1, net=None: self.rect(layer, y0, x0, y1, x1, net)
         x0 = columns[0] - contact // 2 - end
         x1 = columns[-1] + contact // 2 + end
-        box = self.rect("diff", x0, y0, x1, y0 + width)
-        for gate in gates:
-            self.rect("poly", gate - gate_length // 2, y0 - self.rule("poly_endcap"),
-                      gate + gate_length // 2, y0 + width + self.rule("poly_endcap"))
+        box = rect("diff", x0, y0, x1, y0 + width)
+        for gate, gate_length in zip(gates, lengths):
+            rect("poly", gate - gate_length // 2, y0 - self.rule("poly_endcap"),
+                 gate + gate_length - gate_length // 2, y0 + width + self.rule("poly_endcap"))
         margin = self.rule("diff_contact_end")
         for x, net in zip(columns, nets):
-            if net is not None:
+            if net is None:
+                continue
+            if vertical:
+                self.contact_row("licon", x, y0 + margin, y0 + width - margin, net)
+            else:
                 self.contact_column("licon", x, y0 + margin, y0 + width - margin, net)
         return box
 
