@@ -1,7 +1,9 @@
+import math
+
 import pytest
 
 from cellgen import __main__ as cellgen
-from cellgen import inv_lv_x1, lef, schematic
+from cellgen import inv_lv_x1, lef, lsup_x1, schematic
 from cellgen.draw import Cell, nm
 from ifacelint import template as rules
 
@@ -9,7 +11,8 @@ from ifacelint import template as rules
 def test_builds_are_identical(tmp_path):
     for run in ("first", "second"):
         assert cellgen.main(["--out", str(tmp_path / run)]) == 0
-    for view in ("gds/tap_dw.gds", "gds/inv_lv_x1.gds", "lef/tap_dw.lef", "lef/inv_lv_x1.lef"):
+    for view in ("gds/tap_dw.gds", "gds/inv_lv_x1.gds", "gds/lsup_x1.gds", "lef/tap_dw.lef",
+                 "lef/inv_lv_x1.lef", "lef/lsup_x1.lef"):
         assert (tmp_path / "first" / view).read_bytes() == (tmp_path / "second" / view).read_bytes()
 
 
@@ -39,9 +42,10 @@ def test_island_keeps_margin():
     assert frame_edges == [nm(template.frame_well_edge)] * 2
 
 
-def test_vddl_bar_on_its_track():
+@pytest.mark.parametrize("module", [inv_lv_x1, lsup_x1])
+def test_vddl_bar_on_its_track(module):
     template = rules.load()
-    cell = inv_lv_x1.build(template)
+    cell = module.build(template)
     bars = [s.box for s in cell.shapes if s.layer == "met2" and s.pin]
     assert bars == [(0, nm(template.vddl_y - template["vddl"]["width"] / 2), cell.width,
                      nm(template.vddl_y + template["vddl"]["width"] / 2))]
@@ -66,3 +70,63 @@ def test_contact_column_without_room():
     cell = Cell(rules.load(), "probe", 1, "unithd")
     with pytest.raises(ValueError, match="no room"):
         cell.contact_column("licon", 230, 0, 100)
+
+
+def test_mos_needs_one_length_per_gate():
+    cell = Cell(rules.load(), "probe", 4, "unithd")
+    with pytest.raises(ValueError, match="2 gates but 1 lengths"):
+        cell.mos([230, 690, 1150], [460, 920], 300, 420, ["a", "b", "c"], length=[150])
+
+
+def gate_boxes(cell):
+    """Poly over diffusion, one box per drawn gate."""
+    diffs = [s.box for s in cell.shapes if s.layer == "diff"]
+    gates = set()
+    for poly in (s.box for s in cell.shapes if s.layer == "poly"):
+        for diff in diffs:
+            box = (max(poly[0], diff[0]), max(poly[1], diff[1]),
+                   min(poly[2], diff[2]), min(poly[3], diff[3]))
+            if box[0] < box[2] and box[1] < box[3]:
+                gates.add(box)
+    return gates
+
+
+def test_lsup_width_is_its_sites():
+    template = rules.load()
+    cell = lsup_x1.build(template)
+    assert cell.width == nm(template.site("unithddbl")["width"]) * lsup_x1.SITES
+    boundary = [s.box for s in cell.shapes if s.layer == "areaid_sc"]
+    assert boundary == [(0, 0, cell.width, cell.height)]
+
+
+def inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] \
+        and inner[3] <= outer[3]
+
+
+def test_lsup_island_keeps_spacing():
+    template = rules.load()
+    cell = lsup_x1.build(template)
+    taps = [s.box for s in cell.shapes if s.layer == "tap"]
+    vddl_tap = [s.box for s in cell.shapes if s.layer == "licon" and s.net == "VDDL"
+                and any(inside(s.box, tap) for tap in taps)]
+    wells = [s.box for s in cell.shapes if s.layer == "nwell"]
+    island = [well for well in wells if inside(vddl_tap[0], well)]
+    assert len(vddl_tap) == 1 and len(island) == 1
+    spacing = nm(template["nwell"]["spacing"])
+    for well in wells:
+        if well != island[0]:
+            dx = max(0, well[0] - island[0][2], island[0][0] - well[2])
+            dy = max(0, well[1] - island[0][3], island[0][1] - well[3])
+            assert math.hypot(dx, dy) >= spacing
+
+
+def test_lsup_gate_lengths_and_lvtn():
+    cell = lsup_x1.build(rules.load())
+    sizes = {box: tuple(sorted((box[2] - box[0], box[3] - box[1]))) for box in gate_boxes(cell)}
+    assert {(420, 2000), (420, 1000), (300, 420)} <= set(sizes.values())
+    plain = [box for box, size in sizes.items() if size == (420, 1000)]
+    assert len(plain) == 1
+    x0, y0, x1, y1 = plain[0]
+    for box in (s.box for s in cell.shapes if s.layer == "lvtn"):
+        assert box[2] <= x0 or x1 <= box[0] or box[3] <= y0 or y1 <= box[1]
