@@ -116,6 +116,7 @@ def build(template):
     implant = rule("implant_enclosure")
     lvt = rule("lvtn_gate_enclosure")
     contact = rule("contact")
+    half_gate = nm(template["devices"]["length"]) // 2
 
     cell.boundary()
     cell.rails(frame.vpwr_li1_spans(cell, template))
@@ -156,7 +157,7 @@ def build(template):
               source + tap_implant_half, tap_high + implant)
     bar_y = nm(template.vddl_y)
     bar_half = nm(template["vddl"]["width"]) // 2
-    route.li(source, pfet[1] + 85, source, bar_y, "VDDL")
+    route.li(source, pfet[1] + contact // 2, source, bar_y, "VDDL")
     route.vddl_via(source, bar_y)
     cell.pin("VDDL", "met2", 0, bar_y - bar_half, cell.width, bar_y + bar_half)
 
@@ -169,17 +170,17 @@ def build(template):
     gate_a1 = (n1_x + source) // 2
     xmn1 = device(cell, [n1_x, source], [gate_a1], nfet_high - widths["XMN1"], widths["XMN1"],
                   ["n1", "VGND"])
-    gate_a0 = xmn1[2] + rule("poly_diff_space") + 75
-    ab_x = gate_a0 + 75 + rule("contact_gate_space") + contact // 2
+    gate_a0 = xmn1[2] + rule("poly_diff_space") + half_gate
+    ab_x = gate_a0 + half_gate + rule("contact_gate_space") + contact // 2
     device(cell, [source, ab_x], [gate_a0], nfet_high - widths["XMN0"], widths["XMN0"],
            [None, "ab"])
     strap_low = nfet_high + rule("poly_diff_space")
-    strap_high = strap_low + 150
+    strap_high = strap_low + 2 * half_gate
     a_x = li1_x(1)
-    cell.rect("poly", gate_a1 - 75, nfet_high, gate_a1 + 75, strap_high)
-    cell.rect("poly", gate_a0 - 75, nfet_high, gate_a0 + 75, strap_high)
-    cell.rect("poly", gate - 75, strap_low, gate + 75, pfet[3] + rule("poly_endcap"))
-    cell.rect("poly", a_x, strap_low, gate_a0 + 75, strap_high)
+    cell.rect("poly", gate_a1 - half_gate, nfet_high, gate_a1 + half_gate, strap_high)
+    cell.rect("poly", gate_a0 - half_gate, nfet_high, gate_a0 + half_gate, strap_high)
+    cell.rect("poly", gate - half_gate, strap_low, gate + half_gate, pfet[3] + rule("poly_endcap"))
+    cell.rect("poly", a_x, strap_low, gate_a0 + half_gate, strap_high)
     route.poly_pad(a_x, (strap_low + strap_high) // 2, "A")
     cell.pin("A", "li1", a_x - half_pin, met1_y(1) - pin_end, a_x + half_pin,
              met1_y(5) + pin_end, "INPUT")
@@ -198,8 +199,7 @@ def build(template):
     route.li(3095, 0, 3095, 400, "VGND")
     route.li(3555, 1000, 3555, met1_y(4), "n2")
     route.mcon_at(3555, met1_y(4), "n2")
-    # nsdm runs past the VGND edge as in inv_lv_x1
-    cell.rect("nsdm", 810, -190, xmn2[2] + implant, nfet_high + implant)
+    cell.rect("nsdm", 810, -overhang, xmn2[2] + implant, nfet_high + implant)
     cell.rect("lvtn", 1305, xmn2[1] - lvt, xmn2[2] + lvt, nfet_high + lvt)
 
     # VDDL-OFF DIODE
@@ -281,19 +281,23 @@ def build(template):
     cell.rect("psdm", r1[0] - implant, r1[1] - implant, r1b[2] + implant, r1[3] + implant)
     route.mcon_at(vpwr_x, 3305, "VPWR", along="y")
     route.m1(vpwr_x, 2720, vpwr_x, 3305, "VPWR")
+    # The nfets stay low enough that their lvtn keeps its spacing from the lvtn
+    # of inv_lv_x1 or lsup_x1 stacked above, which comes within 0.085 um of
+    # that cell's edge.
     b1 = device(cell, [x_pfet, x_nfet, vgnd_x, ob_x], list(gates.values()), 4545, 420,
                 ["VGND", "X", "VGND", "ob"])
-    cell.rect("nsdm", b1[0] - implant, b1[1] - implant, b1[2] + implant, cell.height + 190)
-    cell.rect("lvtn", gates["ob"] - 75 - lvt, b1[1] - lvt, gates["n2"] + 75 + lvt, b1[3] + lvt)
+    cell.rect("nsdm", b1[0] - implant, b1[1] - implant, b1[2] + implant, cell.height + overhang)
+    cell.rect("lvtn", gates["ob"] - half_gate - lvt, b1[1] - lvt, gates["n2"] + half_gate + lvt,
+              b1[3] + lvt)
     for net, x in gates.items():
-        cell.rect("poly", x - 75, 2700 if net != "ob" else 2925, x + 75, b1[1])
+        cell.rect("poly", x - half_gate, 2700 if net != "ob" else 2925, x + half_gate, b1[1])
     route.poly_pad(gates["det"], 2735, "det", li_along="x")
     route.poly_pad(gates["n2"], 2735, "n2", li_along="x")
     cell.rect("npc", gates["det"] - 185, 2550, gates["n2"] + 185, 2920)
     route.li(4495, 2735, gates["det"], 2735, "det")
     route.li(4495, 2735, 4495, 4260, "det")
     route.li(gates["n2"], 2735, 6630, 2735, "n2")
-    cell.rect("poly", ob_pad - 135, 4225, gates["ob"] + 75, 4375)
+    cell.rect("poly", ob_pad - 135, 4225, gates["ob"] + half_gate, 4375)
     route.poly_pad(ob_pad, 4300, "ob")
     route.mcon_at(ob_pad, 4300, "ob")
     route.mcon_at(ob_x, 4300, "ob")
