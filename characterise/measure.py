@@ -116,6 +116,16 @@ def slew(times, wave, supply, edge, thresholds=Thresholds()):
     return crossing(times, wave, low, "fall", after=first) - first
 
 
+def edge_points(times, wave, supply, edge, thresholds=Thresholds()):
+    """Samples strictly between the lower and upper slew crossings of one edge."""
+    low = level(supply, thresholds.slew_lower_pct)
+    high = level(supply, thresholds.slew_upper_pct)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    start = crossing(times, wave, first, edge)
+    end = crossing(times, wave, second, edge, after=start)
+    return sum(1 for time in times if start < time < end)
+
+
 def ramp_time(slew_value, thresholds=Thresholds()):
     """0 to 100 % time of a straight ramp with the given slew between the slew thresholds."""
     if not math.isfinite(slew_value) or slew_value <= 0:

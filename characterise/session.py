@@ -17,11 +17,18 @@ FIRST_TAIL = 20e-9         # window after the ramp where no point came before
 WINDOW_TRIES = 8           # transients of one point, each window twice the last
 STEPS_PER_RAMP = 40
 STEPS_PER_WINDOW = 2000
+EDGE_POINTS = 8            # samples inside the output's 20 to 80% edge
+EDGE_TRIES = 3             # transients run again with a finer step
 START = 1e-9               # input edge starts here, after a flat stretch
 
 # ngspice's default gmin of 1e-12 S draws about 0.5 pA per node at 0.5 V, as much as the
 # devices of inv_lv_x1 leak, so every run uses 1e-15 S.
 GMIN = 1e-15
+
+# With ngspice's default reltol and trtol, the sub-ns edge of lsup_x1's X after an 85 ns
+# input ramp came out 60% slow, against 1% with these.
+RELTOL = 1e-4
+TRTOL = 1
 
 
 class CharacteriseError(RuntimeError):
@@ -46,7 +53,7 @@ def deck(cell, corner, netlist):
         f"* {cell.name} characterisation at {corner.name}",
         f".lib {models_path()} {corner.process}",
         f".temp {corner.temp:g}",
-        f".options gmin={GMIN:g}",
+        f".options gmin={GMIN:g} reltol={RELTOL:g} trtol={TRTOL:g}",
         f".include {Path(netlist).resolve()}",
         ".param load=1e-15 tend=2e-9 " + " ".join(f"{pin.lower()}_v0=0 {pin.lower()}_v1=0" for pin in cell.inputs),
     ]
@@ -91,7 +98,7 @@ class Runner:
         return power
 
     # TRANSIENTS
-    def transient(self, pin, output, side, edge, slew, load, tail):
+    def transient(self, pin, output, side, edge, slew, load, tail, max_step=None):
         """One input edge into one load. The window doubles until the output has settled."""
         ramp = measure.ramp_time(slew)
         low, high = (0, 1) if edge == "rise" else (1, 0)
@@ -103,7 +110,7 @@ class Runner:
         expected = "rise" if self.cell.evaluate(output, end) else "fall"
         for _ in range(WINDOW_TRIES):
             stop = START + ramp + tail
-            step = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_WINDOW)
+            step = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_WINDOW, max_step or math.inf)
             self.session.command(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
             self.transients += 1
             times = self.session.vector("time")
@@ -130,8 +137,24 @@ class Runner:
         raise CharacteriseError(f"{self.cell.name} {pin} {edge} to {output} at slew {slew:.3g} s, "
                                 f"load {load:.3g} F: not settled after {WINDOW_TRIES} windows")
 
-    def point(self, pin, output, side, edge, slew, load, tail, leakage):
+    def resolved(self, pin, output, side, edge, slew, load, tail):
+        """A transient whose output edge holds EDGE_POINTS samples. Each try runs again with a
+        largest step of a sixteenth of the edge that the last one measured."""
         wave = self.transient(pin, output, side, edge, slew, load, tail)
+        output_volts, out_edge = self.volts(output), wave["output_edge"]
+        for _ in range(EDGE_TRIES):
+            if measure.edge_points(wave["times"], wave["output"], output_volts, out_edge) >= EDGE_POINTS:
+                return wave
+            out_slew = measure.slew(wave["times"], wave["output"], output_volts, out_edge)
+            wave = self.transient(pin, output, side, edge, slew, load, tail, max_step=out_slew / (2 * EDGE_POINTS))
+        if measure.edge_points(wave["times"], wave["output"], output_volts, out_edge) >= EDGE_POINTS:
+            return wave
+        raise CharacteriseError(f"{self.cell.name} {pin} {edge} to {output} at slew {slew:.3g} s, load "
+                                f"{load:.3g} F: fewer than {EDGE_POINTS} samples on the output edge after "
+                                f"{EDGE_TRIES} finer runs")
+
+    def point(self, pin, output, side, edge, slew, load, tail, leakage):
+        wave = self.resolved(pin, output, side, edge, slew, load, tail)
         times = wave["times"]
         input_volts, output_volts = self.volts(pin), self.volts(output)
         measure.check_settled(wave["input"], input_volts, edge, pin)
