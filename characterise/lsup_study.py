@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from characterise import shifter
+from characterise.liberty import lef_size
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "lsup.sp"
@@ -29,10 +30,14 @@ SWEEP = {
     "mirror_length": (0.15, 0.5),
 }
 
+# Every source and drain is given its own contacted diffusion, 0.28 um long, so that
+# the junction capacitance of the extracted cell is not left out.
+DIFFUSION = 0.28
+
 # AREA ESTIMATE
-# A double-height frame with its VDDL island takes 8 sites. Devices sit in two
-# bands, each gate column taking its length plus one contact pitch of 0.46 um.
-FRAME_SITES = 8
+# From the drawn lsup_x1, the Wilson candidate. Each gate column takes its length
+# plus one contact pitch, and the columns share two device bands.
+LEF = ROOT / "lef" / "lsup_x1.lef"
 SITE = 0.46
 CONTACT_PITCH = 0.46
 
@@ -92,15 +97,29 @@ def subckt(kind, sizes, clamp):
     lines = [f"* {kind} candidate, {'with' if clamp else 'without'} the VDDL-off clamp",
              ".subckt lsup_x1 A X VDDL VPWR VGND"]
     for name, drain, gate, source, bulk, model, width, length in devices(kind, sizes, clamp):
-        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g}")
+        area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def area_sites(kind, sizes, clamp):
-    """Frame plus the gate columns of two device bands, rounded up."""
-    columns = sum(length + CONTACT_PITCH for *_, length in devices(kind, sizes, clamp))
-    return FRAME_SITES + math.ceil(columns / 2 / SITE)
+def columns(kind, sizes, clamp):
+    return sum(length + CONTACT_PITCH for *_, length in devices(kind, sizes, clamp))
+
+
+def area_sites(kind, sizes, drawn_sites):
+    """The drawn Wilson cell's sites, plus or less the other candidate's gate columns over two bands."""
+    extra = (columns(kind, sizes, True) - columns("wilson", sizes, True)) / 2 / SITE
+    return drawn_sites + math.ceil(extra - 1e-9)
+
+
+def drawn_sites(path=LEF):
+    width, _ = lef_size(path, "lsup_x1")
+    sites = width / SITE
+    if abs(sites - round(sites)) > 1e-6:
+        raise StudyError(f"{path}: lsup_x1 is {width} um wide, no whole number of sites")
+    return round(sites)
 
 
 # RUNS
@@ -282,12 +301,14 @@ def write_report(path, sweeps, chosen, results, command, commit):
                 else:
                     values.append(number(found[key]) if key in found else "not run")
         lines.append(f"| {label} | " + " | ".join(values) + " |")
+    drawn = drawn_sites()
     lines += [
-        f"| area estimate (sites) | " + " | ".join(str(area_sites(kind, chosen[kind], True))
+        f"| area estimate (sites) | " + " | ".join(str(area_sites(kind, chosen[kind], drawn))
                                                    for kind in KINDS for _ in CORNERS) + " |",
         "",
-        f"The area estimate counts {FRAME_SITES} sites for the double-height frame and its VDDL island, and "
-        f"each device's length plus a {CONTACT_PITCH} um contact pitch, shared between two device bands.",
+        f"The Wilson candidate is lsup_x1 as drawn, {drawn} sites wide in `lef/lsup_x1.lef`. The others are "
+        f"estimated from it, each device's length plus a {CONTACT_PITCH} um contact pitch being added or taken "
+        "away and shared between two device bands.",
         "",
     ]
     lines += choice(results)

@@ -187,3 +187,17 @@ def test_candidate_subckt():
 def test_unknown_candidate_raises():
     with pytest.raises(StudyError):
         lsup_study.devices("nokind", lsup_study.sweep_points()[0], clamp=True)
+
+
+def test_area_estimate_against_drawn_cell():
+    sizes = lsup_study.sweep_points()[0]
+    assert lsup_study.area_sites("wilson", sizes, 16) == 16
+    # XMP3 alone, 0.61 um over two bands, is less than a site
+    assert lsup_study.area_sites("mirror", sizes, 16) == 16
+
+
+def test_drawn_sites_off_grid_raises(tmp_path):
+    lef = tmp_path / "lsup_x1.lef"
+    lef.write_text("MACRO lsup_x1\n  SIZE 7.30 BY 5.44 ;\nEND lsup_x1\n")
+    with pytest.raises(StudyError):
+        lsup_study.drawn_sites(lef)
