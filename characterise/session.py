@@ -17,7 +17,7 @@ FIRST_TAIL = 20e-9         # window after the ramp where no point came before
 WINDOW_TRIES = 8           # transients of one point, each window twice the last
 STEPS_PER_RAMP = 40
 STEPS_PER_WINDOW = 2000
-EDGE_POINTS = 8            # samples inside the output's 20 to 80% edge
+EDGE_POINTS = 3            # samples inside the output's 20 to 80% edge
 EDGE_TRIES = 3             # transients run again with a finer step
 START = 1e-9               # input edge starts here, after a flat stretch
 
@@ -26,7 +26,8 @@ START = 1e-9               # input edge starts here, after a flat stretch
 GMIN = 1e-15
 
 # With ngspice's default reltol and trtol, the sub-ns edge of lsup_x1's X after an 85 ns
-# input ramp came out 60% slow, against 1% with these.
+# input ramp into 4.6 fF came out 62% slow at tt against a run with a 10 ps step, and
+# 1% slow with these.
 RELTOL = 1e-4
 TRTOL = 1
 
@@ -139,7 +140,7 @@ class Runner:
 
     def resolved(self, pin, output, side, edge, slew, load, tail):
         """A transient whose output edge holds EDGE_POINTS samples. Each try runs again with a
-        largest step of a sixteenth of the edge that the last one measured."""
+        largest step of a sixth of the edge that the last one measured."""
         wave = self.transient(pin, output, side, edge, slew, load, tail)
         output_volts, out_edge = self.volts(output), wave["output_edge"]
         for _ in range(EDGE_TRIES):

@@ -123,7 +123,7 @@ class SteppedSession:
 def resolve(edge_seconds):
     fake = SteppedSession(edge_seconds)
     runner = session.Runner(fake, load_cells()["inv_lv_x1"], load_corners()[0])
-    # a 50 ns tail gives a first largest step of 30 ps, six samples on a 0.3 ns edge
+    # a 50 ns tail gives a first largest step of 30 ps, two samples on a 0.1 ns edge
     return fake, runner.resolved("A", "Y", {}, "rise", SLEW, 1e-15, 50e-9)
 
 
@@ -141,17 +141,17 @@ def test_slow_edge_keeps_first_transient():
 
 
 def test_fast_edge_runs_again_finer():
-    fake, wave = resolve(0.3e-9)
+    fake, wave = resolve(0.1e-9)
     assert 2 <= len(fake.steps) <= 1 + session.EDGE_TRIES
     assert fake.steps[-1] < fake.steps[0]
     assert measure.edge_points(wave["times"], wave["output"], 0.5, "fall") >= session.EDGE_POINTS
 
 
 class LateSession(SteppedSession):
-    """Samples the 0.3 ns edge at 1 ns until the given transient, and at 10 ps from it on."""
+    """Samples a 0.1 ns edge at 1 ns until the given transient, and at 10 ps from it on."""
 
     def __init__(self, fine_run):
-        super().__init__(0.3e-9)
+        super().__init__(0.1e-9)
         self.fine_run = fine_run
 
     def command(self, text):
