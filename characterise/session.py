@@ -26,7 +26,7 @@ START = 1e-9               # input edge starts here, after a flat stretch
 GMIN = 1e-15
 
 # With ngspice's default reltol and trtol, the sub-ns edge of lsup_x1's X after an 85 ns
-# input ramp into 4.6 fF came out 62% slow at tt against a run with a 10 ps step, and
+# input ramp into 4.6 fF came out 62% slow at tt against a run with a 2 ps step, and
 # 1% slow with these.
 RELTOL = 1e-4
 TRTOL = 1
