@@ -247,15 +247,15 @@ def figures(waves, vddl):
     end = START + 2 * WINDOW
     power = [-(VPWR * current_pwr + vddl * current_ddl)
              for current_pwr, current_ddl in zip(waves["ipwr"], waves["iddl"])]
-    high = average(times, waves["x"], fall - AVERAGE, fall)
-    low = average(times, waves["x"], end - AVERAGE, end)
+    high = value_at(times, waves["x"], fall)
+    low = waves["x"][-1]
     found = {
         "x_high_frac": high / VPWR,
         "x_low_frac": low / VPWR,
         "leak_high_w": average(times, power, fall - AVERAGE, fall),
         "leak_low_w": average(times, power, end - AVERAGE, end),
     }
-    found["shifts"] = shifter.edges_settle(value_at(times, waves["x"], fall), waves["x"][-1], VPWR)
+    found["shifts"] = shifter.edges_settle(high, low, VPWR)
     if not found["shifts"]:
         return found
     middle_in, middle_out = vddl / 2, VPWR / 2
@@ -340,8 +340,8 @@ def table(title, runs, names, areas):
     lines = [f"| {title} | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     columns = [column(runs[name]) for name in names]
     rows = [
-        ("X settled with A high, of VPWR", [compare.figure(runs[name]["x_high_frac"], 3) for name in names]),
-        ("X settled with A low, of VPWR", [compare.figure(runs[name]["x_low_frac"], 3) for name in names]),
+        ("X at the end of the A-high window, of VPWR", [compare.figure(runs[name]["x_high_frac"], 3) for name in names]),
+        ("X at the end of the A-low window, of VPWR", [compare.figure(runs[name]["x_low_frac"], 3) for name in names]),
         ("delay, A rising (ns)", [entry["rise"] for entry in columns]),
         ("delay, A falling (ns)", [entry["fall"] for entry in columns]),
         ("static power, A high (nW)", [compare.figure(runs[name]["leak_high_w"] * 1e9) for name in names]),
@@ -374,6 +374,9 @@ def write_report(path, context):
         "marked \"no shift\" and given no delay or energy. Static power is the supply power of the cell alone "
         "over the last 1 us of each state, and energy per transition is the mean over both edges of the supply "
         "energy in each window less that static power, with the charge of the load included.",
+        "",
+        f"The static power of {CELL} is still falling at the end of each window, because its mirror turns "
+        "off slowly. The lsup bench takes it from operating points instead, and signs off the settled figures.",
         "",
         f"This report was written by `python3 -m characterise.lsup_compare --report {path.relative_to(ROOT)}` "
         f"at commit {c['commit']}.",

@@ -52,5 +52,8 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `make extract` | `signoff extract`, which writes `build/extracted/CELL.spice` |
 | `make characterise` | `python3 -m characterise`: extraction, one ngspice session per cell and corner in parallel, then Liberty and Verilog |
 | `make liberty` | copies the rebuilt Liberty and Verilog into `lib/` and `verilog/` after a change |
+| `python3 -m characterise.shifter vddl_sweep --corner tt` | a command bench of lsup_x1 by hand (also `powerup`, and `--extracted` for the extracted netlists) |
+| `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
+| `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
 
 Each step's elapsed time is appended to `build/times.txt`.
