@@ -152,11 +152,12 @@ def run_all(kind, sizes, corner, folder):
         netlist.write_text(subckt(kind, sizes, clamp))
         if clamp:
             results.update(run_bench(corner, netlist, run / "lsup"))
-            sweep_setup = setup(corner, netlist, run / "vddl_sweep")
-            try:
-                results.update({f"sweep_{name}": value for name, value in shifter.vddl_sweep(sweep_setup).items()})
-            except shifter.RangeError as error:
-                results["vddl_sweep_error"] = str(error)
+        prefix = "sweep_" if clamp else "bare_sweep_"
+        try:
+            found = shifter.vddl_sweep(setup(corner, netlist, run / "vddl_sweep"))
+            results.update({prefix + name: value for name, value in found.items()})
+        except shifter.RangeError as error:
+            results[prefix + "error"] = str(error)
         fractions, worst = shifter.powerup(setup(corner, netlist, run / "powerup"))
         results["x_vddl_off_frac" if clamp else "x_vddl_off_frac_bare"] = fractions["x_vddl_off_frac"]
         results["worst_case" if clamp else "worst_case_bare"] = worst
@@ -279,6 +280,7 @@ def write_report(path, sweeps, chosen, results, command, commit):
         ("lowest VDDL (V)", "sweep_vddl_min_v"),
         ("delay at the lowest VDDL, A rising (ns)", "sweep_delay_rise_ns"),
         ("delay at the lowest VDDL, A falling (ns)", "sweep_delay_fall_ns"),
+        ("lowest VDDL without the clamp (V)", "bare_sweep_vddl_min_v"),
         ("X with VDDL off, worst case, of VPWR", "x_vddl_off_frac"),
         ("worst VDDL-off case", "worst_case"),
         ("X with VDDL off without the clamp, of VPWR", "x_vddl_off_frac_bare"),
@@ -296,7 +298,8 @@ def write_report(path, sweeps, chosen, results, command, commit):
         for kind in KINDS:
             for corner in CORNERS:
                 found = results[kind][corner]
-                if key.startswith("sweep_") and "vddl_sweep_error" in found:
+                prefix = key[:key.index("sweep_") + len("sweep_")] if "sweep_" in key else None
+                if prefix and prefix + "error" in found:
                     values.append("no shift in range")
                 else:
                     values.append(number(found[key]) if key in found else "not run")
@@ -336,12 +339,18 @@ def choice(results):
         "- Without the clamp every candidate leaves X at VPWR after VDDL has gone, so the clamp is part of "
         "every candidate.",
         "",
-        f"The Wilson candidate meets the 100 ns delay rows at tt ({number(wilson['tt']['delay_rise_ns'])} and "
-        f"{number(wilson['tt']['delay_fall_ns'])} ns) but not at ss ({number(wilson['ss']['delay_rise_ns'])} and "
+        f"On the schematic the Wilson candidate meets the 100 ns delay rows at tt "
+        f"({number(wilson['tt']['delay_rise_ns'])} and {number(wilson['tt']['delay_fall_ns'])} ns) but not at ss ({number(wilson['ss']['delay_rise_ns'])} and "
         f"{number(wilson['ss']['delay_fall_ns'])} ns), and neither does any other candidate. At ss the driver "
         "inv_lv_x1 pulls A up through its 0.42 um pfet in subthreshold, and the pull-downs need A near VDDL. A "
-        "wider XMN1 loads A more and only slows it further, as the sizing table shows. The lowest VDDL at tt is set by the clamp's "
-        "detector, which holds X low below about 0.3 V, in all three candidates.",
+        "wider XMN1 loads A more and only slows it further, as the sizing table shows. The extracted cell is "
+        "slower again, with the wiring of the layout on n1 and n2, and its sign-off figures are in `doc/cells.md`.",
+        "",
+        "The clamp's detector holds X low below about 0.3 V at tt. That sets the lowest VDDL of the plain mirror "
+        f"({number(mirror['tt']['sweep_vddl_min_v'])} V with the clamp against "
+        f"{number(mirror['tt']['bare_sweep_vddl_min_v'])} V without it). The Wilson core stops at about the same "
+        f"VDDL on its own ({number(wilson['tt']['bare_sweep_vddl_min_v'])} V without the clamp), where its falling "
+        "edge no longer settles within the window.",
     ]
 
 
