@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from characterise import shifter
+from characterise import compare, shifter
 from characterise.liberty import lef_size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -354,11 +354,9 @@ def choice(results):
     ]
 
 
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise StudyError(f"git rev-parse: {done.stderr.strip()}")
-    return done.stdout.strip()
+def git_commit(report):
+    commit, changed = compare.git_state(report)
+    return commit + (" with changes to " + ", ".join(changed) if changed else "")
 
 
 def main(argv=None):
@@ -378,8 +376,8 @@ def main(argv=None):
             for (kind, corner), figures in zip(jobs, found):
                 results[kind][corner] = figures
         command = "python3 -m characterise.lsup_study"
-        write_report(args.report, sweeps, chosen, results, command, git_commit())
-    except (StudyError, shifter.NgspiceError, ValueError, OSError) as error:
+        write_report(args.report, sweeps, chosen, results, command, git_commit(args.report))
+    except (StudyError, compare.CompareError, shifter.NgspiceError, ValueError, OSError) as error:
         print(f"lsup_study: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.report}")
