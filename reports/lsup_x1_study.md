@@ -1,6 +1,6 @@
 # lsup_x1 circuit study
 
-We compared three up-shifters from VDDL = 0.5 V to VPWR, each on the schematic at tt and ss, on the benches that sign off lsup_x1: the lsup deck (`benches/lsup.sp`) and the vddl_sweep and powerup benches of `characterise/shifter.py`. A is driven by an inv_lv_x1 on the same VDDL and X carries 10 fF. This report was written by `python3 -m characterise.lsup_study` at commit 2f9bf4d.
+We compared three up-shifters from VDDL = 0.5 V to VPWR, each on the schematic at tt and ss, on the benches that sign off lsup_x1: the lsup deck (`benches/lsup.sp`) and the vddl_sweep and powerup benches of `characterise/shifter.py`. A is driven by an inv_lv_x1 on the same VDDL and X carries 10 fF. This report was written by `python3 -m characterise.lsup_study` at commit eb64c5c.
 
 Every candidate has the same input inverter on VDDL (XMN0, XMP0), the same pull-downs (XMN1 on A, XMN2 on its inverse ab) and the same VDDL-off clamp on its output. The clamp is a detector whose node det is pulled to VPWR through the source follower XMN6 and XMP7 once VDDL has gone, and a NOR2 that holds X low while det is high. Each candidate was also run without the clamp (an inverter pair or the hybrid stage alone drives X) to show what the clamp buys.
 
