@@ -3,8 +3,6 @@ import dataclasses
 import itertools
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
