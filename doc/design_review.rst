@@ -61,20 +61,20 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - The VDDL sweep counted an edge only inside the bench window. A plain mirror at ss falls in 1.2 us at 0.4 V and in 40 us at 0.2 V, so a 1 us window reports about 0.42 V and a 100 us window reports below 0.2 V. A fixed-count bisection whose upper end already fails returns that end as the answer.
      - medium
      - A shift means that both edges settle past 90% and 10% of VPWR within a stated 10 us window. Both ends of the range are simulated first, and a wrong range is an error. The window and the delays are printed with the result.
-     - vddl_sweep bench, its range-error test, and a second simulation with twice the window at the VDDL found
-     - open until lsup_x1 is built
+     - vddl_sweep bench (row lsup_x1_vddl_min), the bisection tests of ``tests/test_shifter.py`` (an upper end that fails and a lower end that shifts are errors), and its second simulation with twice the window at the VDDL found and the normal window one step below
+     - covered
    * - DR-9
      - The kit's level shifters do not shift at VDDL = 0.5 V (lsbuf_lh_isowell_tap_1 stays at 0 V and lsbuf_lh_isowell_4 near 0.45 V). The delay measures of the comparison bench would fail and void the run.
      - low
-     - The bench measures the swing first and prints "no shift". Those measures are in may_fail, and delays are compared at VDDL = 1.8 V and with the kit's Liberty.
-     - the comparison report
-     - open until lsup_x1 is built
+     - The bench measures the swing first and prints "no shift". Delays are compared at the lowest VDDL at which the kit's cells shift, found by the same bisection as lsup_x1's.
+     - ``reports/lsup_x1.md``, which prints "no shift" for both kit cells at VDDL = 0.5 V and compares all three at 0.8275 V, the lowest VDDL at which both kit cells shift
+     - open. The report exists, written at commit 8ea6394, but it is renewed by hand and does not run in CI.
    * - DR-10
      - With VPWR on and VDDL off, a plain current-mirror shifter drives X to 1.8 V whatever A is, which would wake the I/O domain during power-up.
      - medium
      - lsup_x1 must hold X low with VDDL at 0 V.
-     - powerup bench and specification row lsup_x1_vddl_off
-     - open until lsup_x1 is built
+     - powerup bench (operating points and VPWR ramps with VDDL at 0 V and A at 0 and 0.5 V) and specification row lsup_x1_vddl_off
+     - covered. In the signoff run at commit e6e3fd6, X stays below 2.1e-4 of VPWR at tt and ss, because a detector on VDDL holds X low through the output NOR.
    * - IR-1
      - Low-side nets in aon_bridge are slow, so the flow's port buffering and repair can put a 1.8 V sky130_fd_sc_hd buffer on a 0.5 V net. The buffer never sees a valid high and the event is lost. LVS matches the routed netlist, DRC passes, and no ifacelint rule looks at signal levels, so the block signs off with a dead path.
      - high
@@ -85,8 +85,8 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - The powerup bench reads X only with VDDL already at 0 V. When VDDL falls while X is high, A falls with it and both pull-downs turn off. Nothing discharges X, which stays high on its charge, or for good behind a keeper.
      - medium
      - A transient starts with X high and ramps VDDL and A to 0 V, and X must fall within a stated time. The bench reports the worse of this result and the power-up result.
-     - powerup bench and specification row lsup_x1_vddl_off
-     - open until lsup_x1 is built
+     - the VDDL-drop cases of the powerup bench, with A from a source and from an inv_lv_x1 on the falling VDDL, in specification row lsup_x1_vddl_off. A case that does not start with X high is an error.
+     - covered. X is read 10 us after VDDL reaches 0 V.
    * - IR-3
      - On a placed block one CP-SAT model holds every pin. A kit pin with no legal candidate makes it infeasible, and the solver may return that pin alone as the core. Kit findings are excused, so a conflict between two of our pins is not named and the block passes. On a kit row only the first conflict is listed.
      - medium

@@ -31,6 +31,42 @@ The nfet was sized by the symmetric-VTC sweep in `reports/inv_lv_x1_sizing.md`.
 
 These figures are the vtc bench of `signoff run signoff/cells.toml` at commit f7eae19, on the netlist that `signoff extract` writes.
 
+## lsup_x1
+
+lsup_x1 gives X = A, with A at VDDL levels and X at VPWR levels. It is 16 sites wide (7.36 um by 5.44 um, 40.04 um2) in the same double-height frame as inv_lv_x1. The circuit was chosen in `reports/lsup_x1_study.md` and is drawn by `cellgen/lsup_x1.py`.
+
+- An inverter on VDDL (XMN0, XMP0) makes ab, the complement of A. XMP0 is the only device in the VDDL island.
+- XMN1 on A and XMN2 on ab are the pull-downs, both nfet_01v8_lvt.
+- A Wilson current mirror (XMP1, XMP2, XMP3) in the widened VPWR frame well raises n2 when A is high. XMP3 turns the mirror off once n2 has switched, so no current flows in either steady state.
+- A detector (XMN6, XMP7, XMN7) raises det towards VPWR when VDDL is gone. XMN7 holds det low while VDDL is above about 0.3 V.
+- The output stage is an inverter (XMN3, XMP4) and a NOR2, X = !(ob | det), so X is held low while VDDL is off, whatever A does.
+
+| Pin | Layer | Direction | Use |
+|---|---|---|---|
+| A | li1 | input | signal, VDDL levels |
+| X | li1 | output | signal, VPWR levels |
+| VDDL | met2 | inout | power, 0.5 V |
+| VPWR | met1 | inout | power, 1.8 V |
+| VGND | met1 | inout | ground, both edges |
+
+The benches drive A from an inv_lv_x1 on the same VDDL and load X with 10 fF.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| X settled with A high, of VPWR | 1.000 | 1.000 | at least 0.9 |
+| X settled with A low, of VPWR | 2.5e-7 | 2.4e-8 | at most 0.1 |
+| X with A high, 30 mismatch samples, worst | 1.000 | | at least 0.9 |
+| X with A low, 30 mismatch samples, worst | 4.0e-7 | | at most 0.1 |
+| delay, A rising | 101.0 ns | 414.3 ns | at most 100 ns, not met |
+| delay, A falling | 143.1 ns | 338.2 ns | at most 100 ns, not met |
+| static power, A high | 0.371 nW | 0.028 nW | at most 10 nW |
+| static power, A low | 0.901 nW | 0.055 nW | at most 10 nW |
+| lowest VDDL | 0.328 V | 0.369 V | at most 0.4 V |
+| X with VDDL off, worst case, of VPWR | 2.0e-4 | 8.8e-5 | at most 0.1 |
+| area | 40.04 um2 | | at most 35.03 um2, not met |
+
+These figures are the spec and goals checks of `signoff run signoff/cells.toml` at commit e6e3fd6, on the netlist that `signoff extract` writes. The stretch rows are not met either: the lowest VDDL is above 0.25 V, the delays above 10 ns, and the static power with A high above 8.45 pW. The comparison with the kit's level shifters is in `reports/lsup_x1.md`.
+
 ## Timing and power views
 
 Each cell is characterised on the netlist that `signoff extract` writes, with the kit's combined models, by `python3 -m characterise` (`make characterise`). One ngspice session per cell and corner runs every point through `alterparam` and `reset`, so the models load once. Each transient is sized from the delay and slew of the point before it and doubled until the output has settled within 1% of its rail. The Liberty files are `lib/dual_tt_025C_1v80_0v50.lib` and `lib/dual_ss_025C_1v62_0v50.lib`, and the Verilog models take one delay per edge from the tt tables.
@@ -41,11 +77,14 @@ Each cell is characterised on the netlist that `signoff extract` writes, with th
 | slew | 20% to 80% of the pin's own supply, input driven by a straight ramp |
 | capacitance | charge into the input over the swing, at the middle table point, the larger edge as `capacitance` |
 | leakage | VPWR and VDDL power for each input state, at gmin = 1e-15 S |
+| time step | the window over 2,000, with reltol 1e-4 and trtol 1, and up to three runs with a finer step until the output's 20 to 80% edge holds three samples |
 | internal power | supply energy of one edge, less the leakage of the states before and after the input's 50% point and less the CV2 of the load where the cell charges it |
 
 The default gmin of 1e-12 S draws about 0.5 pA per node at 0.5 V, which would double the leakage of inv_lv_x1, so every characterisation run uses 1e-15 S.
 
 A and Y of inv_lv_x1 take VDDL as their related power pin, and VDDL is the cell's primary power. VPWR only ties the frame wells there, so its pg_pin has pg_type nwell. signoff's liberty check accepts any pg_type on VDDL, so the pytest suite holds these types.
+
+lsup_x1 is written as a level shifter (`is_level_shifter`, `level_shifter_type : LH`). A takes VDDL as its related power pin and `input_signal_level`, X takes VPWR, and both supplies are primary power.
 
 tap_dw is written to Liberty as a physical cell with its area and the pg_pins VPWR and VGND, marked `dont_use` and `dont_touch`. signoff's liberty check and OpenSTA accept it.
 
@@ -65,8 +104,27 @@ The index points follow the nets that a low-side cell drives in the block. Loads
 
 These are the Liberty entries written by `python3 -m characterise --out build tap_dw inv_lv_x1` at commit 2bc4a7b. In `signoff run signoff/cells.toml` on the same tree, the arcs check simulated each table again at one grid point and at the bends it found. Every delay and slew agreed within 5% or 2 ps, and capacitance, leakage and energy within its factor of 1.35. The Y-falling energy is slightly negative, as are the falling entries of the kit's own inverters.
 
+### lsup_x1
+
+Input slews are those of inv_lv_x1, whose edges drive A. Loads run from 1 fF, about one kit-cell input, to 100 fF, ten times the bench load.
+
+| Figure at 85 ns input slew and 10 fF | tt | ss |
+|---|---|---|
+| delay, A rising to X rising | 87.1 ns | 232.3 ns |
+| delay, A falling to X falling | 191.9 ns | 392.8 ns |
+| slew, X rising | 0.42 ns | 1.47 ns |
+| slew, X falling | 0.74 ns | 1.67 ns |
+| input capacitance of A | 2.82 fF | 2.68 fF |
+| leakage, A low / A high | 0.901 / 0.371 nW | 0.055 / 0.028 nW |
+| internal energy, X rising / X falling | 101 / 602 fJ | 84 / 212 fJ |
+
+These are the Liberty entries written by `python3 -m characterise --out build tap_dw inv_lv_x1 lsup_x1` at commit 367542f, which signoff's rebuilt check found equal to a fresh build in the CI run at commit e6e3fd6. The bench drives A from inv_lv_x1, whose edges are no straight ramps. Its falling edge is much faster than 85 ns, and its rising edge slows near the top, where XMN1 starts to conduct, so the tables are slower than the bench on the falling edge and faster on the rising one. The falling edge draws most of the energy, because XMN2 fights the mirror until n1 has risen and turned XMP3 off. In the arcs check of that CI run every delay and slew of lsup_x1 that signoff simulated again agreed within its 5%.
+
 ## Notes
 
 - The nfet fingers are 1.02 um wide rather than the single 1.6 um device of the plan's study, because two narrow fingers are weaker than one wide device of the same total width. Room for them was made by starting the island at y = 1.625 um instead of 1.305 um, which also keeps every gate end cap 0.105 um off the VGND edge.
 - Y rises from VDDL through a pfet in subthreshold. In signoff's logic run at ss with 200 ns steps, Y had reached only 0.19 V 180 ns after A fell, so the logic check is given 1 us per step.
+- lsup_x1 misses the 100 ns delay rows at both corners. At ss, inv_lv_x1 raises A through its 0.42 um pfet in subthreshold, and XMN1 conducts only near the top of that edge. The falling edge waits for the mirror to raise n1 and turn XMP3 off. In a trial on the extracted netlist outside the project's runs, a 2 um XMN2 made the tt fall faster and the ss rise slower. It was not taken, because the study keeps the size whose slower edge at ss is fastest, and neither size meets the rows at ss.
+- lsup_x1 is 16 sites against the 14 of the area goal. XMP7 (l = 2 um) and the Wilson mirror need the width of the VPWR well, which must start 1.27 um from the island. 15 sites would need most of the cell redrawn with 0.01 to 0.1 um to spare.
+- With VDDL off, det rises only to the source follower's level, about 1.4 V at tt, so XMP5 of the NOR is not fully off and the cell draws some current from VPWR. No bench measures it and the specification does not bound it.
 - The tap bench reads 0 nA for tap_dw, because the cell holds no device and the kit's models have no n-well diode to the substrate.
