@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw` and `inv_lv_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1` and `lsup_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
 
 ## Tools
 
