@@ -54,37 +54,25 @@ class Cell:
     # CONTACTS
     def contact_column(self, layer, x, y0, y1, net=None):
         """Squares of one contact layer centred on x, filling y0..y1 at minimum pitch."""
-        size, space = self.rule("contact"), self.rule("contact_space")
-        if layer == "mcon":
-            size = self.rule("mcon")
-        count = (y1 - y0 + space) // (size + space)
-        if count < 1:
-            raise ValueError(f"{self.name}: no room for {layer} at x={x} from {y0} to {y1}")
-        used = count * size + (count - 1) * space
-        bottom = y0 + (y1 - y0 - used) // 2
-        bottom -= bottom % 5
-        boxes = []
-        for i in range(count):
-            y = bottom + i * (size + space)
-            boxes.append(self.rect(layer, x - size // 2, y, x + size // 2, y + size, net))
-        return boxes
+        return [self.rect(layer, x - half, low, x + half, high, net)
+                for low, high, half in self._contact_line(layer, y0, y1, f"x={x}")]
 
     def contact_row(self, layer, y, x0, x1, net=None):
         """Squares of one contact layer centred on y, filling x0..x1 at minimum pitch."""
+        return [self.rect(layer, low, y - half, high, y + half, net)
+                for low, high, half in self._contact_line(layer, x0, x1, f"y={y}")]
+
+    def _contact_line(self, layer, start, end, where):
         size, space = self.rule("contact"), self.rule("contact_space")
         if layer == "mcon":
             size = self.rule("mcon")
-        count = (x1 - x0 + space) // (size + space)
+        count = (end - start + space) // (size + space)
         if count < 1:
-            raise ValueError(f"{self.name}: no room for {layer} at y={y} from {x0} to {x1}")
+            raise ValueError(f"{self.name}: no room for {layer} at {where} from {start} to {end}")
         used = count * size + (count - 1) * space
-        left = x0 + (x1 - x0 - used) // 2
-        left -= left % 5
-        boxes = []
-        for i in range(count):
-            x = left + i * (size + space)
-            boxes.append(self.rect(layer, x, y - size // 2, x + size, y + size // 2, net))
-        return boxes
+        first = start + (end - start - used) // 2
+        first -= first % 5
+        return [(first + i * (size + space), first + i * (size + space) + size, size // 2) for i in range(count)]
 
     # MOS ROW
     def mos(self, columns, gates, y0, width, nets, length=None, vertical=False):

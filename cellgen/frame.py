@@ -49,6 +49,18 @@ def draw(cell, template):
                 box("li1", tap_x0, contacts[0][1] - contact_end, tap_x1, rail - li_half, "VGND")
 
 
+def vddl_tap(cell, template, x, pfet_top):
+    """The island's n-tap to VDDL with its nsdm, centred on x, one diffusion space above the pfet."""
+    implant = cell.rule("implant_enclosure")
+    tap_band = template["frame"]["ntap_band"]
+    tap_low = pfet_top + cell.rule("diff_space")
+    tap_high = tap_low + nm(tap_band[1] - tap_band[0])
+    tap_half = nm(template["frame"]["tap_width"]) // 2
+    cell.tap(x - tap_half, tap_low, x + tap_half, tap_high, "VDDL")
+    implant_half = max(tap_half + implant, (cell.rule("implant_width") + 1) // 2)
+    cell.rect("nsdm", x - implant_half, tap_low - implant, x + implant_half, tap_high + implant)
+
+
 def vpwr_li1_spans(cell, template):
     """The VPWR li1 rail covers the frame taps only, so that li1 can cross the middle."""
     end = nm(template["frame"]["tap_edge"] + template["frame"]["tap_width"]) \

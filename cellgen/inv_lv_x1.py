@@ -74,14 +74,7 @@ def build(template):
     cell.rect("psdm", pfet[0] - implant, pfet[1] - implant, pfet[2] + implant, pfet[3] + implant)
 
     # VDDL TAP AND BAR
-    tap_band = template["frame"]["ntap_band"]
-    tap_low = pfet[3] + rule("diff_space")
-    tap_high = tap_low + nm(tap_band[1] - tap_band[0])
-    tap_half = nm(template["frame"]["tap_width"]) // 2
-    cell.tap(source_left - tap_half, tap_low, source_left + tap_half, tap_high, "VDDL")
-    tap_implant_half = max(tap_half + implant, (rule("implant_width") + 1) // 2)
-    cell.rect("nsdm", source_left - tap_implant_half, tap_low - implant,
-              source_left + tap_implant_half, tap_high + implant)
+    frame.vddl_tap(cell, template, source_left, pfet[3])
     bar_y = nm(template.vddl_y)
     bar_half = nm(template["vddl"]["width"]) // 2
     mcon_half = rule("mcon") // 2

@@ -147,14 +147,7 @@ def build(template):
     pfet_low = island_low + rule("pdiff_well_enclosure")
     pfet = device(cell, [source, drain], [gate], pfet_low, widths["XMP0"], ["VDDL", "ab"])
     cell.rect("psdm", pfet[0] - implant, pfet[1] - implant, pfet[2] + implant, pfet[3] + implant)
-    tap_band = template["frame"]["ntap_band"]
-    tap_low = pfet[3] + rule("diff_space")
-    tap_high = tap_low + nm(tap_band[1] - tap_band[0])
-    tap_half = nm(template["frame"]["tap_width"]) // 2
-    cell.tap(source - tap_half, tap_low, source + tap_half, tap_high, "VDDL")
-    tap_implant_half = max(tap_half + implant, (rule("implant_width") + 1) // 2)
-    cell.rect("nsdm", source - tap_implant_half, tap_low - implant,
-              source + tap_implant_half, tap_high + implant)
+    frame.vddl_tap(cell, template, source, pfet[3])
     bar_y = nm(template.vddl_y)
     bar_half = nm(template["vddl"]["width"]) // 2
     route.li(source, pfet[1] + contact // 2, source, bar_y, "VDDL")
