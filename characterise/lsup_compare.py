@@ -53,6 +53,11 @@ LIMIT_VOLTS = 8 * BOLTZMANN * (27 + 273.15) / CHARGE
 # Energy of the bench against our Liberty at the nearest slew, within this factor.
 ENERGY_FACTOR = 1.5
 
+# Delays of this bench against the sign-off lsup bench, whose driver shares its own
+# sources with nothing, within this fraction.
+DELAY_TOLERANCE = 0.05
+LSUP_BENCH = ROOT / "benches" / "lsup.sp"
+
 
 class LsupCompareError(RuntimeError):
     pass
@@ -307,6 +312,26 @@ def check_energy(bench, liberty):
                                f"from the Liberty, beyond a factor of {ENERGY_FACTOR:g}")
 
 
+def lsup_bench_delays(folder):
+    """Delays of the extracted lsup_x1 on the sign-off lsup bench at tt, in s."""
+    setup = shifter.own_setup(CORNER, folder, schematic=False)
+    body = LSUP_BENCH.read_text().splitlines()[1:]
+    deck = "\n".join([f"* lsup bench on the extracted {CELL}", *setup.includes(), *body]) + "\n"
+    found = shifter.simulate(deck, setup.folder, "lsup", ["delay_rise_ns", "delay_fall_ns"])
+    return {"delay_rise_s": found["delay_rise_ns"] * 1e-9, "delay_fall_s": found["delay_fall_ns"] * 1e-9}
+
+
+def check_delays(ours, bench):
+    """Each delay of this bench must lie within DELAY_TOLERANCE of the lsup bench's."""
+    for name in ("delay_rise_s", "delay_fall_s"):
+        for value in (ours[name], bench[name]):
+            if not math.isfinite(value) or value <= 0:
+                raise LsupCompareError(f"{name} {value} s is not a positive time")
+        if abs(ours[name] / bench[name] - 1) > DELAY_TOLERANCE:
+            raise LsupCompareError(f"{name} {ours[name]:.4g} s here against {bench[name]:.4g} s on the lsup bench, "
+                                   f"beyond {DELAY_TOLERANCE:.0%}")
+
+
 def common_vddl(lowest):
     """The VDDL at which every kit cell shifts, the largest of their lowest values."""
     if not lowest:
@@ -433,7 +458,18 @@ def write_report(path, context):
         f"| energy per transition (fJ) | {compare.figure(c['bench_energy'] * 1e15)} | "
         f"{compare.figure(c['liberty_energy'] * 1e15)} | "
         f"{compare.percent(compare.difference(c['liberty_energy'], c['bench_energy']))} |",
+        "",
+        f"The delays of {CELL} at VDDL = {VDDL:g} V are compared with the sign-off lsup bench (`benches/lsup.sp`) "
+        f"on the same extracted netlists at tt, a second simulation with its own deck. Each must lie within "
+        f"{DELAY_TOLERANCE:.0%} of it.",
+        "",
+        "| Figure | This bench | lsup bench | Difference |",
+        "|---|---|---|---|",
     ]
+    for label, name in (("delay, A rising (ns)", "delay_rise_s"), ("delay, A falling (ns)", "delay_fall_s")):
+        ours, theirs = c["low"][CELL][name], c["lsup_delays"][name]
+        lines.append(f"| {label} | {compare.figure(ours * 1e9)} | {compare.figure(theirs * 1e9)} | "
+                     f"{compare.percent(compare.difference(ours, theirs))} |")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -476,6 +512,8 @@ def main(argv=None):
         liberty, liberty_slew = liberty_energy(ours["slew_a_rise_s"])
         bench = ours["energy_j"]
         check_energy(bench, liberty)
+        lsup_delays = lsup_bench_delays(folder / "lsup_bench")
+        check_delays(ours, lsup_delays)
         commit, changed = compare.git_state(args.report)
         if changed:
             commit += " with changes to " + ", ".join(changed)
@@ -484,6 +522,7 @@ def main(argv=None):
             "kit_lowest": {name: value for name, (value, _) in lowest.items()}, "common": common,
             "common_runs": common_runs, "own_lowest": own_lowest, "bench_slew": ours["slew_a_rise_s"],
             "liberty_slew": liberty_slew, "bench_energy": bench, "liberty_energy": liberty,
+            "lsup_delays": lsup_delays,
         })
     except (LsupCompareError, compare.CompareError, measure.MeasureError, shifter.NgspiceError, ValueError,
             OSError) as error:

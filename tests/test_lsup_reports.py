@@ -201,3 +201,36 @@ def test_drawn_sites_off_grid_raises(tmp_path):
     lef.write_text("MACRO lsup_x1\n  SIZE 7.30 BY 5.44 ;\nEND lsup_x1\n")
     with pytest.raises(StudyError):
         lsup_study.drawn_sites(lef)
+
+
+# DELAYS AGAINST THE LSUP BENCH
+
+BENCH_DELAYS = {"delay_rise_s": 100e-9, "delay_fall_s": 140e-9}
+
+
+@pytest.mark.parametrize("name", ["delay_rise_s", "delay_fall_s"])
+@pytest.mark.parametrize("factor, passes", [
+    (1 + lsup_compare.DELAY_TOLERANCE * 0.99, True),
+    (1 + lsup_compare.DELAY_TOLERANCE * 1.01, False),
+    (1 - lsup_compare.DELAY_TOLERANCE * 0.99, True),
+    (1 - lsup_compare.DELAY_TOLERANCE * 1.01, False),
+])
+def test_delay_tolerance(name, factor, passes):
+    ours = dict(BENCH_DELAYS)
+    ours[name] *= factor
+    if passes:
+        lsup_compare.check_delays(ours, BENCH_DELAYS)
+    else:
+        with pytest.raises(LsupCompareError):
+            lsup_compare.check_delays(ours, BENCH_DELAYS)
+
+
+def test_swapped_edges_fail():
+    swapped = {"delay_rise_s": BENCH_DELAYS["delay_fall_s"], "delay_fall_s": BENCH_DELAYS["delay_rise_s"]}
+    with pytest.raises(LsupCompareError):
+        lsup_compare.check_delays(swapped, BENCH_DELAYS)
+
+
+def test_delay_nan_raises():
+    with pytest.raises(LsupCompareError):
+        lsup_compare.check_delays({"delay_rise_s": math.nan, "delay_fall_s": 1e-7}, BENCH_DELAYS)
