@@ -68,7 +68,7 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - low
      - The bench measures the swing first and prints "no shift". Delays are compared at the lowest VDDL at which the kit's cells shift, found by the same bisection as lsup_x1's.
      - ``reports/lsup_x1.md``, which prints "no shift" for both kit cells at VDDL = 0.5 V and compares all three at 0.8275 V, the lowest VDDL at which both kit cells shift
-     - open. The report exists, written at commit 8ea6394, but it is renewed by hand and does not run in CI.
+     - open. The report exists, written at commit 703b537, but it is renewed by hand and does not run in CI.
    * - DR-10
      - With VPWR on and VDDL off, a plain current-mirror shifter drives X to 1.8 V whatever A is, which would wake the I/O domain during power-up.
      - medium

@@ -124,7 +124,7 @@ These are the Liberty entries written by `python3 -m characterise --out build ta
 
 - The nfet fingers are 1.02 um wide rather than the single 1.6 um device of the plan's study, because two narrow fingers are weaker than one wide device of the same total width. Room for them was made by starting the island at y = 1.625 um instead of 1.305 um, which also keeps every gate end cap 0.105 um off the VGND edge.
 - Y rises from VDDL through a pfet in subthreshold. In signoff's logic run at ss with 200 ns steps, Y had reached only 0.19 V 180 ns after A fell, so the logic check is given 1 us per step.
-- lsup_x1 misses the 100 ns delay rows at both corners. At ss, inv_lv_x1 raises A through its 0.42 um pfet in subthreshold, and XMN1 conducts only near the top of that edge. The falling edge waits for the mirror to raise n1 and turn XMP3 off. In a trial on the extracted netlist outside the project's runs, a 2 um XMN2 made the tt fall faster and the ss rise slower. It was not taken, because the study keeps the size whose slower edge at ss is fastest, and neither size meets the rows at ss.
+- lsup_x1 misses the 100 ns delay rows at both corners. At ss, inv_lv_x1 raises A through its 0.42 um pfet in subthreshold, and XMN1 conducts only near the top of that edge. The falling edge waits for the mirror to raise n1 and turn XMP3 off. In a trial outside the project's runs, on the extracted lsup_x1 behind the schematic of inv_lv_x1, a 2 um XMN2 made the tt fall faster and the ss rise slower. It was not taken, because the study keeps the size whose slower edge at ss is fastest, and neither size meets the rows at ss.
 - lsup_x1 is 16 sites against the 14 of the area goal. XMP7 (l = 2 um) and the Wilson mirror need the width of the VPWR well, which must start 1.27 um from the island. 15 sites would need most of the cell redrawn with 0.01 to 0.1 um to spare.
 - With VDDL off, det rises only to the source follower's level, about 1.4 V at tt, so XMP5 of the NOR is not fully off and the cell draws some current from VPWR. No bench measures it and the specification does not bound it.
 - The tap bench reads 0 nA for tap_dw, because the cell holds no device and the kit's models have no n-well diode to the substrate.

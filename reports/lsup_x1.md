@@ -4,7 +4,7 @@ lsup_x1 is compared with sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 and sky1
 
 The static power of lsup_x1 is still falling at the end of each window, because its mirror turns off slowly. The lsup bench takes it from operating points instead, and signs off the settled figures.
 
-This report was written by `python3 -m characterise.lsup_compare --report reports/lsup_x1.md` at commit 8ea6394.
+This report was written by `python3 -m characterise.lsup_compare --report reports/lsup_x1.md` at commit 703b537.
 
 | Cell | Netlist |
 |---|---|
@@ -39,12 +39,12 @@ This is the lowest VDDL at which both kit cells still shift, the larger of the t
 | Figure | lsup_x1 | lsbuf_lh_isowell_tap_1 | lsbuf_lh_isowell_4 |
 |---|---|---|---|
 | X at the end of the A-high window, of VPWR | 1.000 | 1.000 | 1.00 |
-| X at the end of the A-low window, of VPWR | -0.0000133 | 0.000151 | 0.000435 |
+| X at the end of the A-low window, of VPWR | -0.0000133 | 0.000151 | -0.000886 |
 | delay, A rising (ns) | 2.474 | 9166 | 9234 |
-| delay, A falling (ns) | 0.9048 | 8150 | 8143 |
+| delay, A falling (ns) | 0.9048 | 8150 | 8146 |
 | static power, A high (nW) | 0.3368 | 15852 | 22374 |
-| static power, A low (nW) | 2.055 | 0.04165 | 0.02214 |
-| energy per transition (fJ) | 85.50 | 787328 | 757860 |
+| static power, A low (nW) | 2.055 | 0.04165 | 0.1172 |
+| energy per transition (fJ) | 85.50 | 787328 | 758018 |
 | area (um2) | 40.04 | 35.03 | 40.04 |
 
 ## Lowest VDDL
@@ -63,3 +63,10 @@ The energy per transition of lsup_x1 at VDDL = 0.5 V is compared with our Libert
 | Figure | Bench | Liberty | Difference |
 |---|---|---|---|
 | energy per transition (fJ) | 364.1 | 368.0 | +1.07% |
+
+The delays of lsup_x1 at VDDL = 0.5 V are compared with the sign-off lsup bench (`benches/lsup.sp`) on the same extracted netlists at tt, a second simulation with its own deck. Each must lie within 5% of it.
+
+| Figure | This bench | lsup bench | Difference |
+|---|---|---|---|
+| delay, A rising (ns) | 100.0 | 101.0 | -0.94% |
+| delay, A falling (ns) | 142.6 | 143.1 | -0.29% |
