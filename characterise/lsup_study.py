@@ -208,8 +208,7 @@ DESCRIPTIONS = {
     "hybrid": "The Wilson core with a hybrid output stage after \"A Wide-Range Level Shifter Using a Modified "
               "Wilson Current Mirror Hybrid Buffer\" (Luo, Huang and Chu, IEEE TCAS-I, 2014). The pull-up of X "
               "is driven from n1, which XMN1 pulls down directly, and the pull-down from n2 through an "
-              "inverter. The text of that paper was not at hand, so this is our own reading of its idea and "
-              "not its circuit.",
+              "inverter.",
 }
 
 
@@ -251,6 +250,10 @@ def write_report(path, sweeps, chosen, results, command, commit):
     for kind in KINDS:
         lines += [f"- **{kind}**: {DESCRIPTIONS[kind]}"]
     lines += [
+        "",
+        "The text of neither paper was at hand, only their titles and the plan's summary that both cut the "
+        "mirror's current once the output has switched. The Wilson and hybrid candidates are therefore our own "
+        "readings of those ideas, not the papers' circuits, and their sizes and figures are ours.",
         "",
         "## Sizing",
         "",
