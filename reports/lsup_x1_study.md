@@ -1,6 +1,6 @@
 # lsup_x1 circuit study
 
-We compared three up-shifters from VDDL = 0.5 V to VPWR, each on the schematic at tt and ss, on the benches that sign off lsup_x1: the lsup deck (`benches/lsup.sp`) and the vddl_sweep and powerup benches of `characterise/shifter.py`. A is driven by an inv_lv_x1 on the same VDDL and X carries 10 fF. This report was written by `python3 -m characterise.lsup_study` at commit eb64c5c.
+We compared three up-shifters from VDDL = 0.5 V to VPWR, each on the schematic at tt and ss, on the benches that sign off lsup_x1: the lsup deck (`benches/lsup.sp`) and the vddl_sweep and powerup benches of `characterise/shifter.py`. A is driven by an inv_lv_x1 on the same VDDL and X carries 10 fF. This report was written by `python3 -m characterise.lsup_study` at commit eaae9a2.
 
 Every candidate has the same input inverter on VDDL (XMN0, XMP0), the same pull-downs (XMN1 on A, XMN2 on its inverse ab) and the same VDDL-off clamp on its output. The clamp is a detector whose node det is pulled to VPWR through the source follower XMN6 and XMP7 once VDDL has gone, and a NOR2 that holds X low while det is high. Each candidate was also run without the clamp (an inverter pair or the hybrid stage alone drives X) to show what the clamp buys.
 
@@ -8,7 +8,9 @@ Every candidate has the same input inverter on VDDL (XMN0, XMP0), the same pull-
 
 - **mirror**: Plain current mirror. XMN1 pulls the diode XMP1, and XMP2 copies its current onto n2 against XMN2. The mirror carries current for as long as A is high.
 - **wilson**: Wilson current mirror after "A Subthreshold to Above-Threshold Level Shifter Comprising a Wilson Current Mirror" (Lütkemeier and Rückert, IEEE TCAS-II, 2010). XMP3 sits between the diode XMP2 and n2 with its gate on n1, so the mirror turns itself off once n2 has switched.
-- **hybrid**: The Wilson core with a hybrid output stage after "A Wide-Range Level Shifter Using a Modified Wilson Current Mirror Hybrid Buffer" (Luo, Huang and Chu, IEEE TCAS-I, 2014). The pull-up of X is driven from n1, which XMN1 pulls down directly, and the pull-down from n2 through an inverter. The text of that paper was not at hand, so this is our own reading of its idea and not its circuit.
+- **hybrid**: The Wilson core with a hybrid output stage after "A Wide-Range Level Shifter Using a Modified Wilson Current Mirror Hybrid Buffer" (Luo, Huang and Chu, IEEE TCAS-I, 2014). The pull-up of X is driven from n1, which XMN1 pulls down directly, and the pull-down from n2 through an inverter.
+
+The text of neither paper was at hand, only their titles and the plan's summary that both cut the mirror's current once the output has switched. The Wilson and hybrid candidates are therefore our own readings of those ideas, not the papers' circuits, and their sizes and figures are ours.
 
 ## Sizing
 
