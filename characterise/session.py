@@ -140,16 +140,18 @@ class Runner:
 
     def resolved(self, pin, output, side, edge, slew, load, tail):
         """A transient whose output edge holds EDGE_POINTS samples. Each try runs again with a
-        largest step of a sixth of the edge that the last one measured."""
+        largest step of a sixth of the edge that the last one measured, in the window that settled."""
         wave = self.transient(pin, output, side, edge, slew, load, tail)
         output_volts, out_edge = self.volts(output), wave["output_edge"]
-        for _ in range(EDGE_TRIES):
+        settled = wave["times"][-1] - START - measure.ramp_time(slew)
+        for tries in range(EDGE_TRIES + 1):
             if measure.edge_points(wave["times"], wave["output"], output_volts, out_edge) >= EDGE_POINTS:
                 return wave
+            if tries == EDGE_TRIES:
+                break
             out_slew = measure.slew(wave["times"], wave["output"], output_volts, out_edge)
-            wave = self.transient(pin, output, side, edge, slew, load, tail, max_step=out_slew / (2 * EDGE_POINTS))
-        if measure.edge_points(wave["times"], wave["output"], output_volts, out_edge) >= EDGE_POINTS:
-            return wave
+            wave = self.transient(pin, output, side, edge, slew, load, settled,
+                                  max_step=out_slew / (2 * EDGE_POINTS))
         raise CharacteriseError(f"{self.cell.name} {pin} {edge} to {output} at slew {slew:.3g} s, load "
                                 f"{load:.3g} F: fewer than {EDGE_POINTS} samples on the output edge after "
                                 f"{EDGE_TRIES} finer runs")
