@@ -9,7 +9,7 @@ from pathlib import Path
 
 from characterise import compare, measure, shifter
 from characterise.liberty import lef_size
-from characterise.ngspice import ERROR_LINE, models_path
+from characterise.ngspice import models_path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/cells.toml"
@@ -56,7 +56,6 @@ ENERGY_FACTOR = 1.5
 # Delays of this bench against the sign-off lsup bench, whose driver shares its own
 # sources with nothing, within this fraction.
 DELAY_TOLERANCE = 0.05
-LSUP_BENCH = ROOT / "benches" / "lsup.sp"
 
 
 class LsupCompareError(RuntimeError):
@@ -211,18 +210,9 @@ def read_waves(path, names=("a", "x", "ipwr", "iddl")):
 
 
 def simulate(dut, vddl, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder).resolve()
     (folder / "waves.txt").unlink(missing_ok=True)
-    path = folder / "bench.sp"
-    path.write_text(deck(dut, vddl, folder.resolve()))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "ngspice.txt").write_text(done.stdout + done.stderr)
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise LsupCompareError(f"{dut.name} at {vddl:g} V: ngspice "
-                               f"{errors[0] if errors else f'exit code {done.returncode}'}")
+    shifter.run_ngspice(deck(dut, vddl, folder), folder, "bench")
     return read_waves(folder / "waves.txt")
 
 
@@ -314,10 +304,8 @@ def check_energy(bench, liberty):
 
 def lsup_bench_delays(folder):
     """Delays of the extracted lsup_x1 on the sign-off lsup bench at tt, in s."""
-    setup = shifter.own_setup(CORNER, folder, schematic=False)
-    body = LSUP_BENCH.read_text().splitlines()[1:]
-    deck = "\n".join([f"* lsup bench on the extracted {CELL}", *setup.includes(), *body]) + "\n"
-    found = shifter.simulate(deck, setup.folder, "lsup", ["delay_rise_ns", "delay_fall_ns"])
+    found = shifter.lsup_bench(shifter.own_setup(CORNER, folder, schematic=False),
+                               ["delay_rise_ns", "delay_fall_ns"])
     return {"delay_rise_s": found["delay_rise_ns"] * 1e-9, "delay_fall_s": found["delay_fall_ns"] * 1e-9}
 
 

@@ -11,7 +11,6 @@ from characterise import compare, shifter
 from characterise.liberty import lef_size
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "lsup.sp"
 DRIVER = ROOT / "cells" / "inv_lv_x1.spice"
 CORNERS = ("tt", "ss")
 
@@ -122,9 +121,6 @@ def drawn_sites(path=LEF):
 
 # RUNS
 
-LSUP_FIGURES = ("x_high_frac", "x_low_frac", "delay_rise_ns", "delay_fall_ns", "leak_high_nw", "leak_low_nw")
-
-
 def setup(corner, netlist, folder):
     """shifter's own set-up at a corner, with a candidate in place of lsup_x1."""
     base = shifter.own_setup(corner, folder)
@@ -133,10 +129,7 @@ def setup(corner, netlist, folder):
 
 def run_bench(corner, netlist, folder):
     """The lsup bench deck of sign-off, on a candidate."""
-    found = setup(corner, netlist, folder)
-    body = BENCH.read_text().splitlines()[1:]
-    deck = "\n".join([f"* lsup bench on a candidate at {corner}", *found.includes(), *body]) + "\n"
-    return shifter.simulate(deck, found.folder, "lsup", LSUP_FIGURES)
+    return shifter.lsup_bench(setup(corner, netlist, folder))
 
 
 def run_all(kind, sizes, corner, folder):

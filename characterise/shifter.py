@@ -15,6 +15,8 @@ DRIVER = "inv_lv_x1"
 PORTS = {CELL: ("A", "X", "VDDL", "VPWR", "VGND"), DRIVER: ("A", "Y", "VDDL", "VPWR", "VGND")}
 
 # BENCH CONDITIONS
+LSUP_BENCH = ROOT / "benches" / "lsup.sp"
+LSUP_FIGURES = ("x_high_frac", "x_low_frac", "delay_rise_ns", "delay_fall_ns", "leak_high_nw", "leak_low_nw")
 LOAD_FARADS = 10e-15
 EDGE_SECONDS = 1e-9
 START_SECONDS = 1e-6       # settled state before the first input edge
@@ -363,6 +365,15 @@ def vddl_sweep(setup, log=None):
         "delay_rise_ns": edges.delay_rise * 1e9,
         "delay_fall_ns": edges.delay_fall * 1e9,
     }
+
+
+# LSUP BENCH
+
+def lsup_bench(setup, names=LSUP_FIGURES):
+    """The sign-off lsup deck run outside signoff, with the set-up's models and netlists."""
+    body = LSUP_BENCH.read_text().splitlines()[1:]
+    deck = "\n".join([f"* lsup bench on {setup.netlist.name}", *setup.includes(), *body]) + "\n"
+    return simulate(deck, setup.folder, "lsup", list(names))
 
 
 # POWER-UP AND VDDL DROP

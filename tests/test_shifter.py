@@ -8,7 +8,6 @@ from characterise.ngspice import NgspiceError
 from characterise.shifter import RangeError, edges_settle, lowest_vddl, parse_values, worst
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "lsup.sp"
 VPWR = 1.8
 STEP = shifter.bisection_step(shifter.VDDL_LOW, shifter.VDDL_HIGH, shifter.BISECTION_STEPS)
 
@@ -209,8 +208,7 @@ def metered(schematic):
 
 def test_static_power_against_device_currents(tmp_path):
     setup = shifter.own_setup("tt", tmp_path)
-    bench = "\n".join(["* lsup bench by hand", *setup.includes(), BENCH.read_text()])
-    leak = shifter.simulate(bench, tmp_path, "lsup", ["leak_high_nw", "leak_low_nw"])
+    leak = shifter.lsup_bench(setup, ["leak_high_nw", "leak_low_nw"])
 
     # lsup_x1 alone at operating points, each device's supply current metered
     netlist, meters = metered(ROOT / "cells" / "lsup_x1.spice")
