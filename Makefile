@@ -50,6 +50,7 @@ liberty:
 test: all
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	$(call timed,original,python3 -m ifacelint original $(CONFIG))
 	$(call timed,pytest,python3 -m pytest -q tests)
 	@start=$$(date +%s); \
 	status=0; \

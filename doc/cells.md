@@ -11,6 +11,8 @@ tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site w
 | VPWR | met1 | inout | power |
 | VGND | met1 | inout | ground |
 
+signoff's original check leaves out cells that hold no device, so it does not judge tap_dw. `python3 -m ifacelint original signoff/cells.toml` compares every such cell with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset, and fails the cell if all five layers are equal.
+
 ## inv_lv_x1
 
 inv_lv_x1 gives Y = !A from VDDL. It is 10 sites wide (4.60 um by 5.44 um, 25.02 um2). The pfet (pfet_01v8, W = 0.42 um) sits in the VDDL island about the middle rail, and the nfet (nfet_01v8_lvt) is drawn as two 1.02 um fingers in the lower substrate band. Both side edges carry a VPWR well with an n-tap and p-taps in the corners, so that the wells of the neighbours in both rows are tied whatever the placer puts beside the cell. The island keeps the 1.27 um n-well spacing to these frame wells.
