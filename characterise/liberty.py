@@ -171,7 +171,12 @@ def pg_type(supply, related):
 
 
 def shift_type(cell):
-    """LH for a cell whose inputs are on VDDL and outputs on VPWR, HL for the reverse, else None."""
+    """LH for a cell whose inputs are on VDDL and outputs on VPWR, HL for the reverse, else None.
+
+    An isolation cell is declared as such alone, whatever the levels of its pins.
+    """
+    if cell.isolation_enable:
+        return None
     inputs = {cell.pins[pin] for pin in cell.inputs}
     outputs = {cell.pins[pin] for pin in cell.outputs}
     if inputs == outputs:
@@ -179,6 +184,14 @@ def shift_type(cell):
     if len(inputs) > 1 or len(outputs) > 1:
         raise LibertyError(f"{cell.name} mixes supplies among its inputs or among its outputs")
     return "LH" if (inputs, outputs) == ({"VDDL"}, {"VPWR"}) else "HL"
+
+
+def _isolation_lines(cell, pin):
+    if not cell.isolation_enable:
+        return []
+    if pin == cell.isolation_enable:
+        return ["      isolation_cell_enable_pin : true;"]
+    return [f"      input_signal_level : \"{cell.pins[pin]}\";", "      isolation_cell_data_pin : true;"]
 
 
 def _pg_pins(supplies, related):
@@ -208,6 +221,8 @@ def _cell(cell, corner, result, area, shapes):
     shift = shift_type(cell)
     if shift:
         lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shift};"]
+    if cell.isolation_enable:
+        lines.append("    is_isolation_cell : true;")
     lines += _pg_pins(SUPPLIES, set(cell.pins.values()))
 
     # LEAKAGE
@@ -240,6 +255,7 @@ def _cell(cell, corner, result, area, shapes):
             "      related_ground_pin : \"VGND\";",
             *([f"      input_signal_level : \"{cell.pins[pin]}\";", "      level_shifter_data_pin : true;"]
               if shift else []),
+            *_isolation_lines(cell, pin),
             f"      capacitance : {_number(measure.worst([rise, fall]) * PF)};",
             f"      rise_capacitance : {_number(rise * PF)};",
             f"      fall_capacitance : {_number(fall * PF)};",

@@ -51,6 +51,7 @@ class Cell:
     outputs: dict = field(default_factory=dict)       # output pin: function
     slews_ns: tuple = ()
     loads_ff: tuple = ()
+    isolation_enable: str = ""                        # enable pin of an isolation cell
 
     @property
     def inputs(self):
@@ -145,7 +146,7 @@ def load_cells(path=CELLS):
                 raise LibraryError(f"{path}: physical cell {name} has keys {sorted(unknown)}")
             cells[name] = Cell(name, physical=True, about=about)
             continue
-        unknown = set(data) - {"pins", "outputs", "slews_ns", "loads_ff", "about"}
+        unknown = set(data) - {"pins", "outputs", "slews_ns", "loads_ff", "about", "isolation_enable"}
         missing = {"pins", "outputs", "slews_ns", "loads_ff"} - set(data)
         if unknown or missing:
             raise LibraryError(f"{path}: {name} has unknown keys {sorted(unknown)} or lacks {sorted(missing)}")
@@ -163,9 +164,12 @@ def load_cells(path=CELLS):
                 raise LibraryError(f"{path}: {name} output {output} has no supply in pins")
         cell = Cell(name, about=about, pins=dict(pins), outputs=dict(outputs),
                     slews_ns=_index(data["slews_ns"], "slews_ns", name),
-                    loads_ff=_index(data["loads_ff"], "loads_ff", name))
+                    loads_ff=_index(data["loads_ff"], "loads_ff", name),
+                    isolation_enable=data.get("isolation_enable", ""))
         if not cell.inputs:
             raise LibraryError(f"{path}: {name} has no input")
+        if "isolation_enable" in data and cell.isolation_enable not in cell.inputs:
+            raise LibraryError(f"{path}: {name} isolation_enable {cell.isolation_enable!r} is no input")
         for output in outputs:
             for state in cell.states():
                 cell.evaluate(output, state)

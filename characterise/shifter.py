@@ -258,8 +258,11 @@ def kit_section(process):
     return lines
 
 
-def own_setup(corner_name, folder, schematic=True, root=ROOT):
-    """A set-up like signoff's for a corner of signoff/cells.limits.toml, for runs by hand and tests."""
+def corner_header(corner_name, folder, vddl=None):
+    """Models, temperature and parameters of a corner of signoff/cells.limits.toml, as signoff's header.
+
+    vddl replaces the corner's VDDL, for a kit cell run on its own supply.
+    """
     corners = {corner.name: corner for corner in load_corners()}
     if corner_name not in corners:
         raise ValueError(f"corner {corner_name!r} is not one of {', '.join(corners)}")
@@ -268,7 +271,15 @@ def own_setup(corner_name, folder, schematic=True, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join([f"* {corner.name}", *kit_section(corner.process), f".temp {corner.temp:g}",
-                                 f".param vdd={corner.vpwr:g}", f".param vddl={corner.vddl:g}"]) + "\n")
+                                 f".param vdd={corner.vpwr:g}",
+                                 f".param vddl={corner.vddl if vddl is None else vddl:g}"]) + "\n")
+    return corner, header
+
+
+def own_setup(corner_name, folder, schematic=True, root=ROOT):
+    """A set-up like signoff's for a corner of signoff/cells.limits.toml, for runs by hand and tests."""
+    corner, header = corner_header(corner_name, folder)
+    folder = Path(folder)
     if schematic:
         netlist = Path(root) / "cells" / f"{CELL}.spice"
     else:

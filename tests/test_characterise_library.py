@@ -70,6 +70,17 @@ def test_unknown_key(tmp_path):
     cells_or_fail(tmp_path, text, r"unknown keys \['slew_ns'\] or lacks \['slews_ns'\]")
 
 
+@pytest.mark.parametrize("enable", ["X", "B"])
+def test_isolation_enable_must_be_an_input(tmp_path, enable):
+    text = changed(CELLS_TEXT, 'isolation_enable = "SLEEP"', f'isolation_enable = "{enable}"')
+    cells_or_fail(tmp_path, text, f"isolation_enable '{enable}' is no input")
+
+
+def test_isolation_enable_read():
+    assert load_cells(CELLS)["iso_x1"].isolation_enable == "SLEEP"
+    assert load_cells(CELLS)["clamp_x1"].isolation_enable == ""
+
+
 def test_physical_cell_with_pins(tmp_path):
     text = changed(CELLS_TEXT, "physical = true", 'physical = true\npins = {A = "VPWR"}')
     cells_or_fail(tmp_path, text, "physical cell tap_dw")

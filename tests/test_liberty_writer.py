@@ -223,3 +223,47 @@ def test_written_level_shifter(tmp_path):
     assert 'related_power_pin : "VPWR";' in pin_x
     assert 'related_ground_pin : "VGND";' in pin_x
     assert "timing_sense : positive_unate;" in text
+
+
+# ISOLATION CELLS
+
+def isolation_result(cell):
+    result = copy.deepcopy(RESULT)
+    result["cell"] = cell.name
+    leak = result["leakage"][0]["power"]
+    result["leakage"] = [{"state": state, "power": dict(leak)} for state in cell.states()]
+    arcs = []
+    for pin, output, side, input_edge, output_edge in cell.arcs():
+        arc = copy.deepcopy(RESULT["arcs"][0 if input_edge == "rise" else 1])
+        arc.update(input=pin, output=output, side=side, input_edge=input_edge, output_edge=output_edge)
+        arcs.append(arc)
+    result["arcs"] = arcs
+    return result
+
+
+def pin_text(text, pin):
+    return re.search(rf'pin \("{pin}"\) \{{(.*?)\n    \}}', text, re.S)[1]
+
+
+def test_written_isolation_cell(tmp_path):
+    cell = load_cells(CASES / "cells.toml")["iso_x1"]
+    text = liberty.write(tmp_path / "iso.lib", load_corners()[0], {cell.name: cell},
+                         {cell.name: isolation_result(cell)}, {cell.name: 30.0})
+    assert "is_isolation_cell : true;" in text
+    assert "is_level_shifter" not in text
+    pin_a, pin_sleep, pin_x = (pin_text(text, pin) for pin in ("A", "SLEEP", "X"))
+    assert 'related_power_pin : "VPWR";' in pin_a
+    assert 'input_signal_level : "VPWR";' in pin_a
+    assert "isolation_cell_data_pin : true;" in pin_a
+    assert "isolation_cell_enable_pin" not in pin_a
+    assert 'related_power_pin : "VDDL";' in pin_sleep
+    assert "isolation_cell_enable_pin : true;" in pin_sleep
+    assert "isolation_cell_data_pin" not in pin_sleep
+    assert 'related_power_pin : "VDDL";' in pin_x
+    for pin in (pin_a, pin_sleep, pin_x):
+        assert 'related_ground_pin : "VGND";' in pin
+
+
+def test_isolation_is_no_level_shift():
+    cell = load_cells(CASES / "cells.toml")["iso_x1"]
+    assert liberty.shift_type(cell) is None

@@ -20,3 +20,11 @@ pins = {A = "VDDL", X = "VPWR"}
 outputs = {X = "A"}
 slews_ns = [5, 85]
 loads_ff = [0.5, 3.2]
+
+# iso_x1 stands for isolo_x1 with the same index points as the cases above.
+[iso_x1]
+pins = {A = "VPWR", SLEEP = "VDDL", X = "VDDL"}
+outputs = {X = "A & !SLEEP"}
+isolation_enable = "SLEEP"
+slews_ns = [5, 85]
+loads_ff = [0.5, 3.2]
