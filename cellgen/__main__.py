@@ -6,7 +6,7 @@ from pathlib import Path
 from cellgen import lef, schematic
 from ifacelint import template as rules
 
-CELLS = ["tap_dw", "inv_lv_x1", "lsup_x1"]
+CELLS = ["tap_dw", "inv_lv_x1", "lsup_x1", "isolo_x1"]
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 import datetime
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -174,3 +175,100 @@ class Cell:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.gds_cell())
         library.write_gds(str(path), timestamp=FIXED_STAMP)
+
+
+class Router:
+    """Pads, vias and wires on top of a Cell, in nm."""
+
+    def __init__(self, cell, template):
+        self.cell = cell
+        self.template = template
+        rule = cell.rule
+        self.contact = rule("contact")
+        self.li_end = rule("li1_contact_end")
+        self.mcon = rule("mcon")
+        self.m1_side = rule("met1_mcon_enclosure")
+        self.m1_end = rule("met1_mcon_end")
+        self.half_li = nm(template["pins"]["width"]) // 2
+
+    # POLY CONTACT
+    def poly_pad(self, x, y, net, li_along="y"):
+        """Poly pad with its licon, npc and li1, centred on x, y."""
+        cell, half = self.cell, self.contact // 2
+        enclosure, end = cell.rule("poly_contact_enclosure"), cell.rule("poly_contact_end")
+        cell.rect("poly", x - half - enclosure, y - half - end, x + half + enclosure,
+                  y + half + end)
+        cell.rect("licon", x - half, y - half, x + half, y + half, net)
+        npc = half + cell.rule("npc_enclosure")
+        cell.rect("npc", x - npc, y - npc, x + npc, y + npc)
+        self.li_over(x, y, net, li_along)
+
+    def li_over(self, x, y, net, along="y"):
+        half, end = self.contact // 2, self.li_end
+        if along == "y":
+            self.cell.rect("li1", x - half, y - half - end, x + half, y + half + end, net)
+        else:
+            self.cell.rect("li1", x - half - end, y - half, x + half + end, y + half, net)
+
+    # LI1 AND MET1
+    def li(self, x0, y0, x1, y1, net):
+        """li1 path of pin width from one centre point to another, straight or L."""
+        half = self.half_li
+        if x0 != x1 and y0 != y1:
+            self.li(x0, y0, x1, y0, net)
+            self.li(x1, y0, x1, y1, net)
+            return
+        self.cell.rect("li1", min(x0, x1) - half, min(y0, y1) - half,
+                       max(x0, x1) + half, max(y0, y1) + half, net)
+
+    def mcon_at(self, x, y, net, along="x"):
+        """mcon with a met1 landing that is longer along the given axis."""
+        half = self.mcon // 2
+        self.cell.rect("mcon", x - half, y - half, x + half, y + half, net)
+        side, end = (self.m1_end, self.m1_side) if along == "x" else (self.m1_side, self.m1_end)
+        self.cell.rect("met1", x - half - side, y - half - end, x + half + side, y + half + end,
+                       net)
+
+    def m1(self, x0, y0, x1, y1, net, width=140):
+        half = width // 2
+        if x0 != x1 and y0 != y1:
+            self.m1(x0, y0, x1, y0, net, width)
+            self.m1(x1, y0, x1, y1, net, width)
+            return
+        self.cell.rect("met1", min(x0, x1) - half, min(y0, y1) - half,
+                       max(x0, x1) + half, max(y0, y1) + half, net)
+
+    def vddl_via(self, x, bar_y):
+        """mcon, met1 pad of the smallest area and via up to the VDDL bar."""
+        cell = self.cell
+        via_half = cell.rule("via") // 2
+        pad_x = via_half + cell.rule("met1_via_enclosure")
+        grid = nm(self.template.grid)
+        half_height = math.ceil(self.template.area("met1") * 1e6 / (4 * pad_x) / grid) * grid
+        pad_y = max(via_half + cell.rule("met1_via_end"), half_height)
+        half = self.mcon // 2
+        cell.rect("mcon", x - half, bar_y - half, x + half, bar_y + half, "VDDL")
+        cell.rect("met1", x - pad_x, bar_y - pad_y, x + pad_x, bar_y + pad_y, "VDDL")
+        cell.rect("via", x - via_half, bar_y - via_half, x + via_half, bar_y + via_half, "VDDL")
+
+
+def device(cell, *args, **kwargs):
+    """Cell.mos with li1 over each contact column or row."""
+    first = len(cell.shapes)
+    box = cell.mos(*args, **kwargs)
+    vertical = kwargs.get("vertical", False)
+    end = cell.rule("li1_contact_end")
+    groups = {}
+    for shape in cell.shapes[first:]:
+        if shape.layer == "licon":
+            x0, y0, x1, y1 = shape.box
+            key = ((y0 + y1) // 2 if vertical else (x0 + x1) // 2, shape.net)
+            groups.setdefault(key, []).append(shape.box)
+    for (_, net), boxes in groups.items():
+        x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
+        x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
+        if vertical:
+            cell.rect("li1", x0 - end, y0, x1 + end, y1, net)
+        else:
+            cell.rect("li1", x0, y0 - end, x1, y1 + end, net)
+    return box

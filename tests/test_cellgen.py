@@ -3,7 +3,7 @@ import math
 import pytest
 
 from cellgen import __main__ as cellgen
-from cellgen import inv_lv_x1, lef, lsup_x1, schematic
+from cellgen import inv_lv_x1, isolo_x1, lef, lsup_x1, schematic
 from cellgen.draw import Cell, nm
 from ifacelint import template as rules
 
@@ -11,8 +11,8 @@ from ifacelint import template as rules
 def test_builds_are_identical(tmp_path):
     for run in ("first", "second"):
         assert cellgen.main(["--out", str(tmp_path / run)]) == 0
-    for view in ("gds/tap_dw.gds", "gds/inv_lv_x1.gds", "gds/lsup_x1.gds", "lef/tap_dw.lef",
-                 "lef/inv_lv_x1.lef", "lef/lsup_x1.lef"):
+    for view in ("gds/tap_dw.gds", "gds/inv_lv_x1.gds", "gds/lsup_x1.gds", "gds/isolo_x1.gds",
+                 "lef/tap_dw.lef", "lef/inv_lv_x1.lef", "lef/lsup_x1.lef", "lef/isolo_x1.lef"):
         assert (tmp_path / "first" / view).read_bytes() == (tmp_path / "second" / view).read_bytes()
 
 
@@ -42,7 +42,7 @@ def test_island_keeps_margin():
     assert frame_edges == [nm(template.frame_well_edge)] * 2
 
 
-@pytest.mark.parametrize("module", [inv_lv_x1, lsup_x1])
+@pytest.mark.parametrize("module", [inv_lv_x1, lsup_x1, isolo_x1])
 def test_vddl_bar_on_its_track(module):
     template = rules.load()
     cell = module.build(template)
@@ -104,9 +104,10 @@ def inside(inner, outer):
         and inner[3] <= outer[3]
 
 
-def test_lsup_island_keeps_spacing():
+@pytest.mark.parametrize("module", [lsup_x1, isolo_x1])
+def test_island_keeps_spacing(module):
     template = rules.load()
-    cell = lsup_x1.build(template)
+    cell = module.build(template)
     taps = [s.box for s in cell.shapes if s.layer == "tap"]
     vddl_tap = [s.box for s in cell.shapes if s.layer == "licon" and s.net == "VDDL"
                 and any(inside(s.box, tap) for tap in taps)]
@@ -130,3 +131,56 @@ def test_lsup_gate_lengths_and_lvtn():
     x0, y0, x1, y1 = plain[0]
     for box in (s.box for s in cell.shapes if s.layer == "lvtn"):
         assert box[2] <= x0 or x1 <= box[0] or box[3] <= y0 or y1 <= box[1]
+
+
+def test_isolo_width_is_its_sites():
+    template = rules.load()
+    cell = isolo_x1.build(template)
+    assert cell.width == nm(template.site("unithddbl")["width"]) * isolo_x1.SITES
+    boundary = [s.box for s in cell.shapes if s.layer == "areaid_sc"]
+    assert boundary == [(0, 0, cell.width, cell.height)]
+
+
+def test_isolo_pins_on_tracks():
+    template = rules.load()
+    cell = isolo_x1.build(template)
+    half = nm(template["pins"]["width"]) // 2
+    end = nm(template["pins"]["end_offset"])
+    tracks = {nm(template.li1_x(i)) for i in range(isolo_x1.SITES)}
+    met1 = [s.box for s in cell.shapes if s.layer == "met1"]
+    for name in ("A", "SLEEP", "X"):
+        boxes = [s.box for s in cell.shapes if s.pin and s.net == name]
+        assert len(boxes) == 1
+        x0, y0, x1, y1 = boxes[0]
+        assert x1 - x0 == 2 * half and (x0 + x1) // 2 in tracks
+        assert (y0 + end, y1 - end) == tuple(nm(template.met1_y(j)) for j in isolo_x1.PIN_SPAN)
+        assert not any(box[0] < x1 and x0 < box[2] and box[1] < y1 and y0 < box[3] for box in met1)
+
+
+def test_isolo_gates_follow_schematic():
+    template = rules.load()
+    widths = schematic.device_widths("isolo_x1")
+    cell = isolo_x1.build(template)
+    gates = gate_boxes(cell)
+    length = nm(template["devices"]["length"])
+    assert sorted((box[2] - box[0], box[3] - box[1]) for box in gates) == \
+        sorted((length, nm(width)) for width in widths.values())
+    lvtn = [s.box for s in cell.shapes if s.layer == "lvtn"]
+    covered = [box for box in gates if any(inside(box, area) for area in lvtn)]
+    assert len(covered) == sum(name.startswith("XMN") for name in widths)
+
+
+def test_isolo_poly_contacts_clear_pdiff():
+    cell = isolo_x1.build(rules.load())
+    npc = [s.box for s in cell.shapes if s.layer == "npc"]
+    contacts = [s.box for s in cell.shapes if s.layer == "licon"
+                and any(inside(s.box, area) for area in npc)]
+    psdm = [s.box for s in cell.shapes if s.layer == "psdm"]
+    pdiff = [s.box for s in cell.shapes if s.layer == "diff"
+             and any(inside(s.box, area) for area in psdm)]
+    assert len(contacts) == 6 and len(pdiff) == 2
+    for contact in contacts:
+        for diff in pdiff:
+            dx = max(0, diff[0] - contact[2], contact[0] - diff[2])
+            dy = max(0, diff[1] - contact[3], contact[1] - diff[3])
+            assert math.hypot(dx, dy) >= cell.rule("poly_contact_pdiff_space")
