@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .NOTPARALLEL:
 .PHONY: all install views lef extract characterise liberty test clean
 
-CELLS := tap_dw inv_lv_x1 lsup_x1
+CELLS := tap_dw inv_lv_x1 lsup_x1 isolo_x1
 CONFIG := signoff/cells.toml
 STAMP := build/install.stamp
 TIMES := build/times.txt

@@ -276,4 +276,191 @@ library ("dual_ss_025C_1v62_0v50") {
       }
     }
   }
+  cell ("isolo_x1") {
+    area : 27.5264;
+    is_isolation_cell : true;
+    pg_pin ("VDDL") {
+      voltage_name : "VDDL";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    leakage_power () {
+      when : "!A&!SLEEP";
+      value : 0.0002294939;
+    }
+    leakage_power () {
+      when : "!A&SLEEP";
+      value : 0.0002705416;
+    }
+    leakage_power () {
+      when : "A&!SLEEP";
+      value : 0.0002993483;
+    }
+    leakage_power () {
+      when : "A&SLEEP";
+      value : 0.0003060778;
+    }
+    cell_leakage_power : 0.0002763654;
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      input_signal_level : "VPWR";
+      isolation_cell_data_pin : true;
+      capacitance : 0.002072389;
+      rise_capacitance : 0.002072389;
+      fall_capacitance : 0.002052036;
+      max_transition : 1500;
+    }
+    pin ("SLEEP") {
+      direction : input;
+      related_power_pin : "VDDL";
+      related_ground_pin : "VGND";
+      isolation_cell_enable_pin : true;
+      capacitance : 0.002607913;
+      rise_capacitance : 0.002607913;
+      fall_capacitance : 0.002607738;
+      max_transition : 1500;
+    }
+    pin ("X") {
+      direction : output;
+      function : "A & !SLEEP";
+      related_power_pin : "VDDL";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("inv_lv_x1_7x7") {
+          values ("329.1952, 350.1067, 391.1967, 466.6727, 594.9658, 847.2409, 1279.35", \
+                  "329.1309, 350.0031, 391.0438, 466.3695, 594.3745, 846.3522, 1278.415", \
+                  "326.4075, 347.155, 387.8966, 462.7975, 590.4303, 842.3835, 1274.847", \
+                  "313.9455, 334.6108, 375.2348, 450.1823, 578.0244, 830.3996, 1263.485", \
+                  "277.2581, 298.0074, 338.8163, 413.9069, 541.9099, 794.4864, 1227.663", \
+                  "164.3574, 185.1251, 225.9665, 301.1009, 429.1888, 682.0673, 1115.657", \
+                  "-145.4104, -124.7366, -84.04641, -9.10605, 118.7583, 371.4408, 805.42");
+        }
+        rise_transition ("inv_lv_x1_7x7") {
+          values ("174.2244, 199.5682, 250.2867, 345.4357, 510.4158, 840.4307, 1411.649", \
+                  "174.2361, 199.5785, 250.295, 345.4417, 510.4199, 840.4332, 1411.651", \
+                  "174.2574, 199.6054, 250.3162, 345.4568, 510.4301, 840.4394, 1411.655", \
+                  "174.2485, 199.5647, 250.2964, 345.4736, 510.4558, 840.4548, 1411.664", \
+                  "174.2665, 199.5442, 250.2764, 345.4672, 510.4653, 840.4726, 1411.687", \
+                  "174.2335, 199.5908, 250.3361, 345.6417, 510.7689, 840.7809, 1411.839", \
+                  "174.4181, 199.7447, 250.4396, 345.5806, 510.5719, 840.6357, 1412.03");
+        }
+        cell_fall ("inv_lv_x1_7x7") {
+          values ("621.1894, 628.0916, 639.8157, 657.1882, 680.0074, 714.3198, 761.873", \
+                  "617.2479, 624.1537, 635.8853, 653.2736, 676.1097, 710.4395, 758.0112", \
+                  "623.2653, 630.1127, 641.7678, 659.0814, 681.8568, 716.1463, 763.7044", \
+                  "657.2335, 663.8606, 675.4429, 692.6875, 715.3951, 749.6459, 797.1835", \
+                  "756.6601, 763.2067, 774.798, 792.0529, 814.769, 849.0087, 896.5421", \
+                  "1020.641, 1027.175, 1038.775, 1056.026, 1078.746, 1113, 1160.568", \
+                  "1727.531, 1734.241, 1745.832, 1763.027, 1785.743, 1820.021, 1867.615");
+        }
+        fall_transition ("inv_lv_x1_7x7") {
+          values ("101.5575, 103.7419, 107.7954, 114.8262, 126.6923, 151.6979, 199.1762", \
+                  "101.5581, 103.7426, 107.7964, 114.8308, 126.7069, 151.7193, 199.1902", \
+                  "101.5677, 103.7512, 107.8047, 114.8417, 126.7211, 151.7278, 199.1857", \
+                  "101.5669, 103.7733, 107.8184, 114.8664, 126.758, 151.7622, 199.217", \
+                  "101.5678, 103.7866, 107.859, 114.904, 126.7593, 151.7604, 199.2034", \
+                  "101.5716, 103.8398, 107.8733, 114.9476, 126.793, 151.7739, 199.2236", \
+                  "101.6342, 103.9623, 108.0732, 115.1073, 127.1357, 151.9906, 199.3276");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDL";
+        rise_power ("inv_lv_x1_7x7") {
+          values ("0.0008790119, 0.0008832994, 0.0008901323, 0.0008993077, 0.0009091787, 0.0009182293, 0.0009225435", \
+                  "0.0008789505, 0.0008831043, 0.0008897968, 0.0008985254, 0.0009075493, 0.0009157509, 0.0009199542", \
+                  "0.0008776011, 0.0008813529, 0.000887114, 0.0008945689, 0.0009025243, 0.0009107089, 0.0009161228", \
+                  "0.0008709655, 0.0008742445, 0.0008800243, 0.0008876494, 0.0008963297, 0.0009058269, 0.000913092", \
+                  "0.0008662413, 0.0008698712, 0.0008759222, 0.000884033, 0.0008930159, 0.00090298, 0.0009103529", \
+                  "0.0008613468, 0.000865052, 0.0008709961, 0.0008789252, 0.0008878126, 0.0008977935, 0.0009060307", \
+                  "0.0008502759, 0.0008537772, 0.0008593059, 0.0008667262, 0.0008751121, 0.0008850289, 0.0008939165");
+        }
+        fall_power ("inv_lv_x1_7x7") {
+          values ("0.001665881, 0.001702791, 0.001710475, 0.001719947, 0.001729855, 0.001740568, 0.001745775", \
+                  "0.001659068, 0.001672811, 0.001680495, 0.00168993, 0.001699622, 0.001709914, 0.001714829", \
+                  "0.001631917, 0.001645695, 0.001653137, 0.001662283, 0.001671631, 0.001681568, 0.001686343", \
+                  "0.00161505, 0.001629304, 0.00163655, 0.001645466, 0.001654654, 0.001664654, 0.001669588", \
+                  "0.001604753, 0.00162, 0.001627246, 0.001636157, 0.001645472, 0.001656005, 0.001661595", \
+                  "0.001596807, 0.001614067, 0.001621212, 0.001629914, 0.001639055, 0.001649833, 0.001656313", \
+                  "0.001591223, 0.00161126, 0.001617945, 0.001625885, 0.001634063, 0.001644157, 0.001651066");
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise ("inv_lv_x1_7x7") {
+          values ("692.9142, 713.5776, 754.234, 829.0814, 956.7901, 1209.209, 1642.87", \
+                  "696.8766, 717.535, 758.1806, 833.0161, 960.7185, 1213.132, 1646.788", \
+                  "707.1266, 727.7884, 768.439, 843.2921, 971.0019, 1223.415, 1657.068", \
+                  "735.4951, 756.1396, 796.8001, 871.6685, 999.4042, 1251.819, 1685.477", \
+                  "813.8823, 834.5027, 875.1554, 950.0005, 1077.717, 1330.147, 1763.793", \
+                  "1023.463, 1044.086, 1084.737, 1159.567, 1287.263, 1539.689, 1973.273", \
+                  "1586.493, 1607.272, 1647.878, 1722.631, 1850.234, 2102.551, 2536.077");
+        }
+        rise_transition ("inv_lv_x1_7x7") {
+          values ("174.2292, 199.5716, 250.2885, 345.4363, 510.4159, 840.4307, 1411.649", \
+                  "174.2409, 199.582, 250.2968, 345.4423, 510.42, 840.4332, 1411.651", \
+                  "174.2617, 199.6083, 250.3177, 345.4574, 510.4302, 840.4394, 1411.655", \
+                  "174.2216, 199.5668, 250.2848, 345.4738, 510.4557, 840.4548, 1411.664", \
+                  "174.2233, 199.57, 250.2846, 345.4367, 510.4622, 840.4934, 1411.687", \
+                  "174.2236, 199.5746, 250.2859, 345.4362, 510.4453, 840.5071, 1411.704", \
+                  "174.2247, 199.5925, 250.3028, 345.4398, 510.4163, 840.4986, 1411.713");
+        }
+        cell_fall ("inv_lv_x1_7x7") {
+          values ("608.5587, 615.2227, 626.5578, 643.3887, 665.5674, 699.072, 745.7075", \
+                  "614.0859, 620.7496, 632.0848, 648.9166, 671.0963, 704.6009, 751.2358", \
+                  "627.6738, 634.3343, 645.6592, 662.4778, 684.6456, 718.1376, 764.7715", \
+                  "662.5171, 669.1091, 680.4206, 697.2311, 719.3938, 752.8743, 799.5041", \
+                  "753.5626, 760.133, 771.4441, 788.2504, 810.4142, 843.904, 890.5335", \
+                  "991.2983, 997.9149, 1009.221, 1026.026, 1048.167, 1081.669, 1128.316", \
+                  "1543.032, 1549.627, 1560.918, 1577.695, 1599.854, 1633.364, 1680.018");
+        }
+        fall_transition ("inv_lv_x1_7x7") {
+          values ("98.15889, 100.3244, 104.3554, 111.3731, 123.2247, 148.1064, 195.2023", \
+                  "98.16005, 100.3253, 104.3549, 111.37, 123.2186, 148.0985, 195.1959", \
+                  "98.16763, 100.3322, 104.3594, 111.3737, 123.2189, 148.0893, 195.1794", \
+                  "98.16931, 100.3549, 104.3744, 111.4045, 123.2621, 148.1368, 195.2263", \
+                  "98.16949, 100.3471, 104.4098, 111.426, 123.2999, 148.1498, 195.2314", \
+                  "98.16946, 100.4088, 104.4198, 111.4778, 123.3313, 148.1955, 195.2779", \
+                  "98.22888, 100.5036, 104.6683, 111.6884, 123.5209, 148.3854, 195.3039");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        related_pg_pin : "VDDL";
+        rise_power ("inv_lv_x1_7x7") {
+          values ("0.002025117, 0.002028662, 0.002034253, 0.002041653, 0.002049925, 0.002059549, 0.002068477", \
+                  "0.002022408, 0.002025943, 0.002031507, 0.002038874, 0.002047127, 0.002056735, 0.002065652", \
+                  "0.002016882, 0.002020408, 0.00202596, 0.002033359, 0.002041626, 0.002051223, 0.002060123", \
+                  "0.002006646, 0.002010238, 0.002015836, 0.002023396, 0.002031714, 0.002041294, 0.0020502", \
+                  "0.001993642, 0.001997169, 0.00200278, 0.002010189, 0.002018646, 0.002028406, 0.002037244", \
+                  "0.001977604, 0.001981051, 0.001986622, 0.001993991, 0.002002344, 0.00201204, 0.00202077", \
+                  "0.001959404, 0.00196297, 0.001968394, 0.001975537, 0.00198346, 0.001992854, 0.002001262");
+        }
+        fall_power ("inv_lv_x1_7x7") {
+          values ("0.001275665, 0.001279883, 0.001286757, 0.001296092, 0.001306124, 0.001315728, 0.001321714", \
+                  "0.00127435, 0.001278546, 0.001285413, 0.00129475, 0.001304789, 0.001314413, 0.001320342", \
+                  "0.001270332, 0.001274517, 0.001281361, 0.001290672, 0.001300691, 0.001310299, 0.001316225", \
+                  "0.001260005, 0.001264065, 0.001270857, 0.00128009, 0.001290005, 0.001299459, 0.001305345", \
+                  "0.001240227, 0.00124416, 0.001250923, 0.001260086, 0.001269865, 0.001279194, 0.00128504", \
+                  "0.001217454, 0.001221387, 0.001228111, 0.001237183, 0.001246902, 0.00125631, 0.001262334", \
+                  "0.001198946, 0.00120256, 0.001209023, 0.001217683, 0.001227032, 0.001236541, 0.001243184");
+        }
+      }
+    }
+  }
 }

@@ -276,4 +276,191 @@ library ("dual_tt_025C_1v80_0v50") {
       }
     }
   }
+  cell ("isolo_x1") {
+    area : 27.5264;
+    is_isolation_cell : true;
+    pg_pin ("VDDL") {
+      voltage_name : "VDDL";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    leakage_power () {
+      when : "!A&!SLEEP";
+      value : 0.001950501;
+    }
+    leakage_power () {
+      when : "!A&SLEEP";
+      value : 0.002963181;
+    }
+    leakage_power () {
+      when : "A&!SLEEP";
+      value : 0.002272369;
+    }
+    leakage_power () {
+      when : "A&SLEEP";
+      value : 0.003148326;
+    }
+    cell_leakage_power : 0.002583594;
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      input_signal_level : "VPWR";
+      isolation_cell_data_pin : true;
+      capacitance : 0.002125583;
+      rise_capacitance : 0.002125583;
+      fall_capacitance : 0.002110884;
+      max_transition : 1500;
+    }
+    pin ("SLEEP") {
+      direction : input;
+      related_power_pin : "VDDL";
+      related_ground_pin : "VGND";
+      isolation_cell_enable_pin : true;
+      capacitance : 0.002669773;
+      rise_capacitance : 0.002669602;
+      fall_capacitance : 0.002669773;
+      max_transition : 1500;
+    }
+    pin ("X") {
+      direction : output;
+      function : "A & !SLEEP";
+      related_power_pin : "VDDL";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("inv_lv_x1_7x7") {
+          values ("91.20473, 97.42516, 109.6454, 132.0128, 169.9644, 244.6375, 372.63", \
+                  "89.26385, 95.41644, 107.5248, 129.7725, 167.6708, 242.4234, 370.6181", \
+                  "83.67128, 89.83767, 101.96, 124.2343, 162.1796, 237.0322, 365.3859", \
+                  "65.73264, 71.96127, 84.17558, 106.5153, 144.5246, 219.4483, 347.887", \
+                  "13.97456, 20.16155, 32.30813, 54.61459, 92.5897, 167.4965, 296.0292", \
+                  "-123.4956, -117.3401, -105.2487, -83.01392, -45.1125, 29.74387, 158.2633", \
+                  "-510.3057, -504.1764, -492.164, -470.0547, -432.3098, -357.6379, -229.2435");
+        }
+        rise_transition ("inv_lv_x1_7x7") {
+          values ("50.70182, 58.37113, 73.71696, 102.5087, 152.4349, 252.3061, 425.1727", \
+                  "50.69985, 58.36694, 73.71294, 102.5087, 152.4382, 252.3081, 425.1739", \
+                  "50.69733, 58.36558, 73.71224, 102.5054, 152.434, 252.3134, 425.1769", \
+                  "50.72298, 58.4019, 73.76374, 102.5686, 152.4439, 252.3113, 425.1809", \
+                  "50.66922, 58.33221, 73.67057, 102.4501, 152.3556, 252.328, 425.2233", \
+                  "50.80132, 58.45121, 73.77337, 102.538, 152.4385, 252.2818, 425.1172", \
+                  "51.87732, 59.42615, 74.58299, 103.1424, 152.8473, 252.5114, 425.2436");
+        }
+        cell_fall ("inv_lv_x1_7x7") {
+          values ("180.8358, 183.0294, 186.7362, 192.1527, 199.0889, 209.0538, 222.035", \
+                  "184.2956, 186.4695, 190.1424, 195.526, 202.4353, 212.3837, 225.3598", \
+                  "198.2371, 200.3602, 204.023, 209.3944, 216.28, 226.2277, 239.1955", \
+                  "237.0812, 239.2305, 242.8942, 248.2651, 255.1598, 265.0876, 278.0548", \
+                  "339.6188, 341.7739, 345.4365, 350.8006, 357.6978, 367.6373, 380.6103", \
+                  "607.1565, 609.2996, 612.9635, 618.314, 625.2063, 635.1604, 648.1516", \
+                  "1319.882, 1322.012, 1325.688, 1330.999, 1337.939, 1347.983, 1361.029");
+        }
+        fall_transition ("inv_lv_x1_7x7") {
+          values ("31.91972, 32.56492, 33.72567, 35.63505, 38.63657, 44.59542, 55.70956", \
+                  "31.92118, 32.56543, 33.7287, 35.64014, 38.6449, 44.60526, 55.71567", \
+                  "31.92044, 32.57113, 33.73657, 35.65162, 38.65278, 44.60997, 55.72074", \
+                  "31.92377, 32.57715, 33.73897, 35.65767, 38.64953, 44.60834, 55.71507", \
+                  "31.92739, 32.58, 33.7528, 35.68168, 38.67682, 44.6274, 55.7177", \
+                  "31.94746, 32.68304, 33.85795, 35.81497, 38.81591, 44.74619, 55.79916", \
+                  "32.23828, 33.1732, 34.3303, 36.53673, 39.33035, 45.30404, 56.07556");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDL";
+        rise_power ("inv_lv_x1_7x7") {
+          values ("0.0008492041, 0.0008543541, 0.0008617304, 0.0008710995, 0.000880647, 0.0008895914, 0.0008946456", \
+                  "0.0008448922, 0.0008491572, 0.0008554079, 0.0008636597, 0.0008727655, 0.0008826519, 0.0008898295", \
+                  "0.0008375011, 0.0008416189, 0.0008481491, 0.0008569157, 0.0008665265, 0.0008776368, 0.0008864661", \
+                  "0.0008328147, 0.0008371116, 0.0008438681, 0.0008528702, 0.0008629651, 0.0008743015, 0.0008834414", \
+                  "0.0008265656, 0.0008307608, 0.0008373592, 0.0008460621, 0.0008557991, 0.0008669408, 0.0008765102", \
+                  "0.0008126649, 0.0008163475, 0.000822343, 0.0008303648, 0.0008394618, 0.000850282, 0.0008604875", \
+                  "0.0007938087, 0.0007973042, 0.0008026656, 0.0008099695, 0.0008183802, 0.0008286211, 0.0008387959");
+        }
+        fall_power ("inv_lv_x1_7x7") {
+          values ("0.001653534, 0.001692032, 0.001700368, 0.001710855, 0.001721635, 0.001732595, 0.001737751", \
+                  "0.00165102, 0.001664497, 0.001672467, 0.001682524, 0.001692841, 0.001703418, 0.001708469", \
+                  "0.001636879, 0.001651112, 0.001659013, 0.001668923, 0.0016792, 0.00169, 0.001695281", \
+                  "0.00162713, 0.001642575, 0.001650412, 0.001660272, 0.001670676, 0.0016821, 0.0016882", \
+                  "0.001618979, 0.001636585, 0.001644238, 0.001653793, 0.001663898, 0.001675517, 0.001682604", \
+                  "0.001613471, 0.001633394, 0.001640386, 0.001648873, 0.001657762, 0.001668569, 0.001676201", \
+                  "0.001607789, 0.001628384, 0.001634014, 0.001640945, 0.001648582, 0.001658798, 0.001667306");
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise ("inv_lv_x1_7x7") {
+          values ("201.558, 207.7072, 219.8034, 242.0393, 279.9312, 354.7532, 483.2229", \
+                  "205.5122, 211.6702, 223.7675, 246.0042, 283.8993, 358.7217, 487.191", \
+                  "216.3513, 222.5033, 234.5998, 256.8354, 294.7258, 369.5532, 498.0233", \
+                  "246.2221, 252.3761, 264.4712, 286.7041, 324.5896, 399.4015, 527.8647", \
+                  "325.8772, 332.0147, 344.1061, 366.3337, 404.2137, 479.0218, 607.4809", \
+                  "530.1183, 536.2805, 548.323, 570.4865, 608.3019, 683.0413, 811.4135", \
+                  "917.2046, 923.2995, 935.1648, 957.0672, 994.6182, 1069.169, 1197.488");
+        }
+        rise_transition ("inv_lv_x1_7x7") {
+          values ("50.70763, 58.37355, 73.71826, 102.5091, 152.4349, 252.3061, 425.1727", \
+                  "50.7027, 58.36901, 73.71393, 102.5089, 152.4384, 252.3081, 425.1739", \
+                  "50.70305, 58.36811, 73.71434, 102.5061, 152.4335, 252.3129, 425.1767", \
+                  "50.70302, 58.37016, 73.71451, 102.5059, 152.4329, 252.306, 425.1834", \
+                  "50.70344, 58.37128, 73.71267, 102.5049, 152.433, 252.3048, 425.182", \
+                  "50.70944, 58.37452, 73.71652, 102.507, 152.4353, 252.3019, 425.1767", \
+                  "51.67084, 59.16981, 74.25752, 102.8079, 152.5656, 252.3435, 425.1803");
+        }
+        cell_fall ("inv_lv_x1_7x7") {
+          values ("176.4704, 178.582, 182.1476, 187.3646, 194.0658, 203.7438, 216.4219", \
+                  "181.7707, 183.8806, 187.4421, 192.6579, 199.3568, 209.0348, 221.7143", \
+                  "194.9205, 197.0189, 200.576, 205.7888, 212.4848, 222.16, 234.8389", \
+                  "229.8328, 231.9476, 235.5043, 240.7107, 247.4025, 257.0793, 269.7575", \
+                  "315.9959, 318.1208, 321.671, 326.8754, 333.5654, 343.244, 355.9265", \
+                  "499.6568, 501.731, 505.2836, 510.4766, 517.1737, 526.8602, 539.5541", \
+                  "877.3925, 879.5945, 883.3048, 888.7062, 895.646, 905.6525, 918.5771");
+        }
+        fall_transition ("inv_lv_x1_7x7") {
+          values ("30.73399, 31.37252, 32.52531, 34.42895, 37.42737, 43.36897, 54.41541", \
+                  "30.73485, 31.37365, 32.52704, 34.43207, 37.43115, 43.37471, 54.42052", \
+                  "30.73432, 31.38196, 32.53543, 34.4443, 37.44673, 43.39008, 54.43312", \
+                  "30.73818, 31.38659, 32.54103, 34.44635, 37.45641, 43.39655, 54.43327", \
+                  "30.73996, 31.39139, 32.56427, 34.4703, 37.47158, 43.41114, 54.4393", \
+                  "30.81288, 31.49979, 32.67256, 34.59159, 37.54805, 43.51443, 54.47538", \
+                  "32.23036, 33.05774, 34.19674, 36.09129, 39.00042, 44.80299, 55.45437");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        related_pg_pin : "VDDL";
+        rise_power ("inv_lv_x1_7x7") {
+          values ("0.002031908, 0.002035817, 0.00204202, 0.002050216, 0.002059366, 0.002070035, 0.002080023", \
+                  "0.002023225, 0.002027197, 0.00203342, 0.002041656, 0.002050816, 0.002061487, 0.00207147", \
+                  "0.002011126, 0.002015181, 0.002021403, 0.002029598, 0.002038762, 0.002049501, 0.002059465", \
+                  "0.001996358, 0.002000359, 0.002006574, 0.00201476, 0.002023889, 0.002034596, 0.002044665", \
+                  "0.001978788, 0.001982572, 0.001988746, 0.001996871, 0.002005926, 0.002016479, 0.002026392", \
+                  "0.001961129, 0.00196489, 0.001970612, 0.00197827, 0.001986788, 0.001996753, 0.002006149", \
+                  "0.001963218, 0.001966612, 0.001971862, 0.001979036, 0.001987219, 0.001997147, 0.002006862");
+        }
+        fall_power ("inv_lv_x1_7x7") {
+          values ("0.001253499, 0.00125815, 0.001265783, 0.001276212, 0.001287351, 0.001297856, 0.001304276", \
+                  "0.001246903, 0.001251478, 0.001259053, 0.001269434, 0.001280508, 0.001290963, 0.001297384", \
+                  "0.00123115, 0.001235593, 0.001243115, 0.00125339, 0.001264309, 0.001274589, 0.00128096", \
+                  "0.001206875, 0.001211362, 0.001218834, 0.001228997, 0.001239765, 0.001249945, 0.00125632", \
+                  "0.00118323, 0.001187721, 0.001195075, 0.001205096, 0.001215764, 0.001226192, 0.00123286", \
+                  "0.001170451, 0.001174456, 0.001181344, 0.001190642, 0.001200737, 0.001211143, 0.001218665", \
+                  "0.001186593, 0.001190134, 0.001196055, 0.001204108, 0.001213161, 0.001223381, 0.001232072");
+        }
+      }
+    }
+  }
 }
