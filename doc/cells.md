@@ -13,6 +13,14 @@ tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site w
 
 signoff's original check leaves out cells that hold no device, so it does not judge tap_dw. `python3 -m ifacelint original signoff/cells.toml` compares every such cell with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset, and fails the cell if all five layers are equal.
 
+The extracted tap_dw holds no device, so its leakage is that of its n-well to substrate junction. The tap bench (`python3 -m characterise.tap`) adds that junction between VPWR and VGND as the kit's sky130_fd_pr__model__parasitic__diode_pd2nw. This model of the combined models is the kit's nwdiode and has the densities of the ps2nw model in libs.tech/ngspice. Its area and perimeter are measured on the n-well of build/gds/tap_dw.gds with klayout.db, 1.348 um2 and 4.89 um (0.84 um by 1.605 um). The whole drawn well is counted, with the 0.19 um overhang past each side edge, as for a tap alone at the end of a row. In a row the overhangs merge with the neighbours' wells, so the figure is an upper bound. The deck sets gmin to 0, because ngspice's 1 pS across the junction would carry 1.8 pA and hide the junction current.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| VPWR to VGND current | 1.307e-8 nA | 1.307e-8 nA | at most 1 nA |
+
+Both corners run at 25 C and the junction is saturated at 1.8 V and at 1.62 V, so the two figures agree. By hand, the model's 4.21e-18 A/um2 over the area and 4.94e-18 A/um along the perimeter give 2.98e-17 A at its 30 C. Scaled to 25 C with eg = 1.17 eV and xti = 5.2, with n = 1.0791 for the area and ngspice's default of 1 for the sidewall, this is 1.3066e-8 nA, which `tests/test_tap.py` compares with the bench at tt. These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132.
+
 ## inv_lv_x1
 
 inv_lv_x1 gives Y = !A from VDDL. It is 10 sites wide (4.60 um by 5.44 um, 25.02 um2). The pfet (pfet_01v8, W = 0.42 um) sits in the VDDL island about the middle rail, and the nfet (nfet_01v8_lvt) is drawn as two 1.02 um fingers in the lower substrate band. Both side edges carry a VPWR well with an n-tap and p-taps in the corners, so that the wells of the neighbours in both rows are tied whatever the placer puts beside the cell. The island keeps the 1.27 um n-well spacing to these frame wells.
@@ -69,6 +77,42 @@ The benches drive A from an inv_lv_x1 on the same VDDL and load X with 10 fF.
 
 These figures are the spec and goals checks of `signoff run signoff/cells.toml` at commit e6e3fd6, on the netlist that `signoff extract` writes. The stretch rows are not met either: the lowest VDDL is above 0.25 V, the delays above 10 ns, and the static power with A high above 8.45 pW. The comparison with the kit's level shifters is in `reports/lsup_x1.md`.
 
+## isolo_x1
+
+isolo_x1 gives X = A & !SLEEP on VDDL. It sits in the always-on domain and passes a signal from the 1.8 V domain while that domain is on. While SLEEP is asserted it holds X at 0 V, whatever A does. A arrives at VPWR levels and may float anywhere from 0 V to VPWR once the 1.8 V domain is off, while SLEEP and X are at VDDL levels. The cell is 11 sites wide (5.06 um by 5.44 um, 27.53 um2) in the double-height frame and is drawn by `cellgen/isolo_x1.py`.
+
+- An inverter on VDDL (XMN0, XMP0) makes sb, the complement of SLEEP.
+- A NAND2 of A and sb (XMN1, XMN2, XMP1, XMP2) makes n1. The thin-oxide devices take 1.8 V on their gates, so this stage also shifts A down. With A at VPWR, XMN1 is fully on and XMP1 is off with its gate 1.3 V above its source.
+- The output inverter (XMN3, XMN4, XMP3) is that of inv_lv_x1.
+
+While SLEEP is asserted, XMN2 is off and XMP2 holds n1 at VDDL. Every path from VDDL to VGND through XMN1 or XMP1 passes XMN2, so no current flows through the A stack while A floats. n1 stays driven during sleep, so X does not glitch when SLEEP is released with A low.
+
+| Pin | Layer | Direction | Use |
+|---|---|---|---|
+| A | li1 | input | signal, VPWR levels, may float while SLEEP is asserted |
+| SLEEP | li1 | input | isolation enable, VDDL levels, asserted high |
+| X | li1 | output | signal, VDDL levels |
+| VDDL | met2 | inout | power, 0.5 V |
+| VPWR | met1 | inout | power, ties the frame wells only |
+| VGND | met1 | inout | ground, both edges |
+
+The devices are sized to match inv_lv_x1 in speed and leakage.
+
+- X is driven exactly as Y of inv_lv_x1 is, by two 1.02 um nfet_01v8_lvt fingers and a 0.42 um pfet_01v8, so both cells drive a given load alike.
+- Every pfet is 0.42 um, as in inv_lv_x1. At 0.5 V the pfets set the slow edges, and four of them must fit in one island, which keeps the cell at 11 sites.
+- n1 and sb each drive only two or three gates, less than one inv_lv_x1 input (3.2 fF), so XMN0 and XMN2 are one 1.02 um finger each, half the nfet of inv_lv_x1. XMN1 takes A at 1.8 V and conducts far more than XMN2 in series with it, so it is given the same finger for a plain diffusion strip.
+- The cell holds 5.1 um of nfet width against 2.04 um in inv_lv_x1. Its leakage stays below 3.2 pW at tt, against 1.44 pW for inv_lv_x1.
+
+The iso_float bench (`benches/iso_float.sp`) holds SLEEP at VDDL and sweeps A from 0 V to VPWR in 1 mV steps as a DC sweep. It prints the highest X as a fraction of VDDL and the largest current drawn from VPWR and VDDL together. No device current grows faster than e-fold per kT/q (25.7 mV at 25 C), so a current peak between two points lies within 0.5 mV of one of them and at most 2% above it. A stand-in cell in `tests/cases/iso_float/` draws exactly such a peak midway between two points, and the bench reads it 1.9% low, as expected. On the extracted isolo_x1 at tt and ss, a second run at 0.1 mV gives the same largest current to four digits.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| highest X with SLEEP asserted, of VDDL | 1.40e-6 | 4.66e-7 | at most 0.1 |
+| largest supply current with SLEEP asserted | 6.30 pA | 0.61 pA | at most 1 nA |
+| same current, sweep at 0.1 mV, run by hand | 6.30 pA | 0.61 pA | |
+
+These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132, on the netlist that `signoff extract` writes, and `python3 -m characterise.isolation --extracted --tenth` at both corners on the same tree. The comparison with the kit's lpflow_inputiso0p_1 is in `reports/isolo_x1.md`.
+
 ## Timing and power views
 
 Each cell is characterised on the netlist that `signoff extract` writes, with the kit's combined models, by `python3 -m characterise` (`make characterise`). One ngspice session per cell and corner runs every point through `alterparam` and `reset`, so the models load once. Each transient is sized from the delay and slew of the point before it and doubled until the output has settled within 1% of its rail. The Liberty files are `lib/dual_tt_025C_1v80_0v50.lib` and `lib/dual_ss_025C_1v62_0v50.lib`, and the Verilog models take one delay per edge from the tt tables.
@@ -122,6 +166,25 @@ Input slews are those of inv_lv_x1, whose edges drive A. Loads run from 1 fF, ab
 
 These are the Liberty entries written by `python3 -m characterise --out build tap_dw inv_lv_x1 lsup_x1` at commit 367542f, which signoff's rebuilt check found equal to a fresh build in the CI run at commit e6e3fd6. The bench drives A from inv_lv_x1, whose edges are no straight ramps. Its falling edge is much faster than 85 ns, and its rising edge slows near the top, where XMN1 starts to conduct, so the tables are slower than the bench on the falling edge and faster on the rising one. The falling edge draws most of the energy, because XMN2 fights the mirror until n1 has risen and turned XMP3 off. In the arcs check of that CI run every delay and slew of lsup_x1 that signoff simulated again agreed within its 5%.
 
+### isolo_x1
+
+Slews and loads are those of inv_lv_x1. A is driven from VPWR by cells whose edges are faster than 5 ns. In a first characterisation with slews from 0.5 ns, the A delays at 0.5 ns and at 7.2 ns differed by under 2% (tt, extracted), so the 5 ns column stands for them. With that first index, each point at 0.5 ns ran its whole window at a fortieth of the input ramp, and `make characterise` took 772 s instead of 94 s, so it was dropped.
+
+isolo_x1 is written as an isolation cell (`is_isolation_cell`). SLEEP carries `isolation_cell_enable_pin` and VDDL as its related power pin. A carries `isolation_cell_data_pin`, with VPWR as its related power pin and `input_signal_level`, and X takes VDDL. Both supplies are primary power.
+
+| Figure at 85 ns input slew and 3.2 fF | tt | ss |
+|---|---|---|
+| delay, A rising to X rising | 106.5 ns | 450.2 ns |
+| delay, A falling to X falling | 248.3 ns | 692.7 ns |
+| delay, SLEEP falling to X rising | 286.7 ns | 871.7 ns |
+| delay, SLEEP rising to X falling | 240.7 ns | 697.2 ns |
+| slew, X rising / X falling | 102.6 / 35.7 ns | 345.5 / 114.9 ns |
+| input capacitance of A, at 1.8 V and 1.62 V swing | 2.13 fF | 2.07 fF |
+| input capacitance of SLEEP | 2.67 fF | 2.61 fF |
+| leakage, lowest / highest state | 1.95 / 3.15 pW | 0.23 / 0.31 pW |
+
+These are the Liberty entries written by `make characterise` at commit afef132, where the arcs check of `signoff run signoff/cells.toml` passed all 90 items. A falling takes longer than A rising because A must fall most of the way from 1.8 V before XMP1 conducts, and X then falls behind n1, which a 0.42 um pfet raises. Both SLEEP edges pass two stages, one of them a pfet pull-up.
+
 ## Notes
 
 - The nfet fingers are 1.02 um wide rather than the single 1.6 um device of the plan's study, because two narrow fingers are weaker than one wide device of the same total width. Room for them was made by starting the island at y = 1.625 um instead of 1.305 um, which also keeps every gate end cap 0.105 um off the VGND edge.
@@ -129,4 +192,6 @@ These are the Liberty entries written by `python3 -m characterise --out build ta
 - lsup_x1 misses the 100 ns delay rows at both corners. At ss, inv_lv_x1 raises A through its 0.42 um pfet in subthreshold, and XMN1 conducts only near the top of that edge. The falling edge waits for the mirror to raise n1 and turn XMP3 off. In a trial outside the project's runs, on the extracted lsup_x1 behind the schematic of inv_lv_x1, a 2 um XMN2 made the tt fall faster and the ss rise slower. It was not taken, because the study keeps the size whose slower edge at ss is fastest, and neither size meets the rows at ss.
 - lsup_x1 is 16 sites against the 14 of the area goal. XMP7 (l = 2 um) and the Wilson mirror need the width of the VPWR well, which must start 1.27 um from the island. 15 sites would need most of the cell redrawn with 0.01 to 0.1 um to spare.
 - With VDDL off, det rises only to the source follower's level, about 1.4 V at tt, so XMP5 of the NOR is not fully off and the cell draws some current from VPWR. No bench measures it and the specification does not bound it.
-- The tap bench reads 0 nA for tap_dw, because the cell holds no device and the kit's models have no n-well diode to the substrate.
+- Magic's rules keep a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a), against 0.19 um from n-diffusion (licon.14). isolo_x1 is the first cell with a gate contact beside a pfet, so the template holds both spacings.
+- isolo_x1 carries an nsdm band along its lower edge between the corner p-taps, as lsup_x1 does. Without it, signoff's abutment check found an nsdm.1 violation with lsup_x1 stacked below at an offset of 9 sites.
+- The upper substrate band of isolo_x1 holds no device. All nine devices fit in the lower band and the island. The width is set by the island, 1.53 um for two pfet gates in a row, and its 1.27 um spacing to the frame wells on both sides.
