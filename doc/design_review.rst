@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written.
+The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written. Rows FC-1 and FC-2 are the findings of the review of the first cells, carried in issue 8.
 
 Each row gives the failing case, the fix, and the test or run that covers it. A row is covered once that test or run exists and passes in CI. Until then it is open, and the part it waits for is named.
 
@@ -19,14 +19,14 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - A VDDL island does not fit in a single-height cell. signoff's abutment check flips every other row and stacks each cell on itself and on the others, so islands at a VGND edge meet 0.62 um apart. An island raised far enough to keep 1.27 um is only 0.625 um tall, below the 0.84 um minimum n-well width.
      - high
      - Low-side cells are double height (site unithddbl) with the island about the middle VPWR rail, as in the kit's level shifters. The wells rule keeps 1.27 um between every two separate n-wells.
-     - signoff drc and abutment on inv_lv_x1 in the CI run of issue 2
+     - signoff drc and abutment on inv_lv_x1 in the CI run of issue 2, and on lsup_x1 and isolo_x1 in every CI run since they were added
      - covered
    * - DR-2
      - A 1.46 um island margin allowed only for the neighbour's well. The frame's own tap well reaches x = 0.485 at least, which leaves the island 0.81 to 0.98 um from it and breaks nwell.2a in every low-side cell.
      - medium
      - The rule file derives the margin as the frame well edge plus 1.27 um, at least 1.755 um. inv_lv_x1 grows to 10 sites.
-     - signoff drc on inv_lv_x1 in the CI run of issue 2. The wells case with the island 0.005 um inside the margin comes with the wells rule.
-     - covered
+     - signoff drc on inv_lv_x1 in the CI run of issue 2, and on lsup_x1 and isolo_x1 in every CI run since. The wells case with the island 0.005 um inside the margin comes with the wells rule.
+     - covered by signoff drc on every low-side cell. The wells case is open until the wells rule is built.
    * - DR-3
      - With candidates only at track crossings, 7 of the 65 signal pins of 20 common sky130_fd_sc_hd cells have no access point (inv_1 A and Y, mux2_1 A0, dfxtp_1 D, dfrtp_1 RESET_B, fa_1 A and B). After routing, metal covers every access point, so the routed block could not pass.
      - medium
@@ -93,3 +93,15 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - After each infeasible result the core is recorded, the assumptions of its pins are released, and the model is solved again until the rest is feasible. The rule fails when any recorded core holds one of our pins.
      - a pinaccess case with a kit pin that has no candidate beside two of our pins that share their only point, which must fail naming both
      - open until pin access is built
+   * - FC-1
+     - The tap bench read exactly 0 nA for tap_dw, because the extracted cell holds no device and no well diode. The row tap_dw_leak was met by a figure that measured nothing.
+     - low
+     - The tap bench is a command that adds the n-well to substrate junction of the tap's drawn well, as the kit's pd2nw diode sized from the well's area and perimeter in the GDS.
+     - spec row tap_dw_leak through ``python3 -m characterise.tap``, and the hand calculation from the model's current densities in ``tests/test_tap.py``
+     - covered. The bench reads 1.31e-8 nA at tt and ss in the signoff run at commit afef132, within 0.001% of the hand calculation.
+   * - FC-2
+     - signoff's original check does not compare cells with no device, so a renamed copy of a kit tap or fill cell would pass.
+     - medium
+     - ``python3 -m ifacelint original`` compares every cell whose schematic holds no device with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset. It runs in ``make test`` before pytest.
+     - ``tests/test_original.py``, in which a kit tap copied, moved and turned in each orientation fails, a copy with one shape moved by 0.005 um passes, and a missing GDS, kit GDS or boundary gives ERROR
+     - covered

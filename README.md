@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1` and `lsup_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs pytest and the sign-off and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1`, `lsup_x1` and `isolo_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs the originality check of cells with no device, pytest and the sign-off, and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
 
 ## Tools
 
@@ -46,13 +46,16 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages once, builds GDS and LEF of every cell, extracts their netlists and characterises them into `build/lib` and `build/verilog` |
-| `make test` | `make`, then pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
+| `make test` | `make`, then `python3 -m ifacelint original`, pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
 | `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
 | `make lef` | copies the rebuilt LEF into `lef/` after a layout change |
 | `make extract` | `signoff extract`, which writes `build/extracted/CELL.spice` |
 | `make characterise` | `python3 -m characterise`: extraction, one ngspice session per cell and corner in parallel, then Liberty and Verilog |
 | `make liberty` | copies the rebuilt Liberty and Verilog into `lib/` and `verilog/` after a change |
 | `python3 -m characterise.shifter vddl_sweep --corner tt` | a command bench of lsup_x1 by hand (also `powerup`, and `--extracted` for the extracted netlists) |
+| `python3 -m characterise.isolation --corner tt` | the iso_float bench of isolo_x1 by hand (`--extracted` for the extracted netlist, `--tenth` for a tenth of its step) |
+| `python3 -m characterise.tap --corner tt` | the tap bench by hand, on the extracted tap_dw with its n-well junction |
+| `python3 -m ifacelint original signoff/cells.toml` | compares each cell with no device with the kit's cells of its size, as signoff's original check does not |
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
 
