@@ -49,6 +49,14 @@ def draw(cell, template):
                 box("li1", tap_x0, contacts[0][1] - contact_end, tap_x1, rail - li_half, "VGND")
 
 
+def island(cell, template, x0, x1, low, high):
+    """The VDDL island's n-well, which must keep the frame margin on both sides."""
+    margin = nm(template.island_margin)
+    if x0 < margin or cell.width - x1 < margin:
+        raise ValueError(f"{cell.name}: VDDL island inside the frame margin")
+    cell.rect("nwell", x0, low, x1, high)
+
+
 def vddl_tap(cell, template, x, pfet_top):
     """The island's n-tap to VDDL with its nsdm, centred on x, one diffusion space above the pfet."""
     implant = cell.rule("implant_enclosure")

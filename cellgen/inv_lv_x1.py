@@ -63,10 +63,7 @@ def build(template):
     contact, enclosure = rule("contact"), rule("diff_contact_enclosure")
     island_x0 = source_left - contact // 2 - enclosure - rule("pdiff_well_enclosure")
     island_x1 = drain + contact // 2 + enclosure + rule("pdiff_well_enclosure")
-    if island_x0 < nm(template.island_margin) or \
-            cell.width - island_x1 < nm(template.island_margin):
-        raise ValueError("inv_lv_x1: VDDL island inside the frame margin")
-    cell.rect("nwell", island_x0, island_low, island_x1, island_high)
+    frame.island(cell, template, island_x0, island_x1, island_low, island_high)
 
     # PFET
     pfet = cell.mos([source_left, drain], [gate_left], pfet_low, pfet_width, ["VDDL", "Y"])

@@ -66,10 +66,7 @@ def build(template):
     enclosure = rule("diff_contact_enclosure")
     island_x0 = left - contact // 2 - enclosure - rule("pdiff_well_enclosure")
     island_x1 = right + contact // 2 + enclosure + rule("pdiff_well_enclosure")
-    if island_x0 < nm(template.island_margin) or \
-            cell.width - island_x1 < nm(template.island_margin):
-        raise ValueError("isolo_x1: VDDL island inside the frame margin")
-    cell.rect("nwell", island_x0, island_low, island_x1, island_high)
+    frame.island(cell, template, island_x0, island_x1, island_low, island_high)
 
     # PFET ROWS
     # The lower row shares its gates with XMN1 and XMN2 below. The upper row
