@@ -52,7 +52,8 @@ def main(argv=None):
 
     try:
         if not args.no_extract:
-            extract([name for name in names if not cells[name].physical], args.config)
+            # physical cells too, whose netlists the tap bench reads
+            extract(names, args.config)
         runs = [(cell, corner) for cell in chosen.values() if not cell.physical for corner in corners]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {(cell.name, corner.name): pool.submit(
