@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -76,6 +76,7 @@ class LibertyCell:
     mean_leakage: float
     capacitance: dict      # F per input edge
     tables: dict
+    input_power: dict = field(default_factory=dict)    # internal_power of the input pin: (slews, J)
 
 
 def position(axis, value):
@@ -143,15 +144,15 @@ def _state(when, inputs, where):
     return session.state_key(state)
 
 
-def read_liberty(path, cell, pin="A", output="Y"):
-    """The figures of one cell with one input and one output, in SI units."""
+def read_liberty(path, cell, pin="A", output="Y", inputs=None):
+    """The figures of one arc of a cell, in SI units. inputs names every input of the cell, pin alone by default."""
     try:
-        return _read_liberty(path, cell, pin, output)
+        return _read_liberty(path, cell, pin, output, inputs or [pin])
     except (ValueError, TypeError) as error:
         raise CompareError(f"{path} {cell}: {error}") from None
 
 
-def _read_liberty(path, cell, pin, output):
+def _read_liberty(path, cell, pin, output, inputs):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -206,10 +207,10 @@ def _read_liberty(path, cell, pin, output):
     # LEAKAGE
     leakage = {}
     for group in found.get_groups("leakage_power"):
-        leakage[_state(_attribute(group, "when", where), [pin], where)] = \
+        leakage[_state(_attribute(group, "when", where), inputs, where)] = \
             float(_attribute(group, "value", where)) * watt
-    if len(leakage) != 2:
-        raise CompareError(f"{where} has {len(leakage)} leakage states, not 2")
+    if len(leakage) != 2 ** len(inputs):
+        raise CompareError(f"{where} has {len(leakage)} leakage states, not {2 ** len(inputs)}")
 
     # TABLES
     templates = {}
@@ -244,6 +245,26 @@ def _read_liberty(path, cell, pin, output):
         raise CompareError(f"{where} {pin} to {output} lacks {', '.join(missing)}")
 
     capacitance = {edge: float(_attribute(pins[pin], f"{edge}_capacitance", where)) * farad for edge in measure.EDGES}
+
+    # INPUT PIN POWER
+    input_power = {}
+    for group in pins[pin].get_groups("internal_power"):
+        for table in group.groups:
+            if table.group_name not in ("rise_power", "fall_power"):
+                continue
+            if table.group_name in input_power:
+                raise CompareError(f"{where} pin {pin} has more than one {table.group_name}")
+            source = table
+            if table["index_1"] is None:
+                name = _word(table.args[0]) if table.args else ""
+                if name not in templates:
+                    raise CompareError(f"{where} pin {pin} {table.group_name}: no template {name!r}")
+                source = templates[name]
+            slews = [value * time for value in _floats(_attribute(source, "index_1", where))]
+            rows = table.get_array("values")
+            if len(rows) != 1 or len(rows[0]) != len(slews):
+                raise CompareError(f"{where} pin {pin} {table.group_name} is not one row of {len(slews)}")
+            input_power[table.group_name] = (tuple(slews), tuple(float(value) * joule for value in rows[0]))
     return LibertyCell(
         name=cell,
         area=float(_attribute(found, "area", where)),
@@ -254,6 +275,7 @@ def _read_liberty(path, cell, pin, output):
         mean_leakage=float(_attribute(found, "cell_leakage_power", where)) * watt,
         capacitance=capacitance,
         tables=tables,
+        input_power=input_power,
     )
 
 

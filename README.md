@@ -58,5 +58,6 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `python3 -m ifacelint original signoff/cells.toml` | compares each cell with no device with the kit's cells of its size, as signoff's original check does not |
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
+| `python3 -m characterise.isolo_compare` | isolo_x1 beside the kit's lpflow_inputiso0p_1, `reports/isolo_x1.md`, after `make` |
 
 Each step's elapsed time is appended to `build/times.txt`.
