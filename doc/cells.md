@@ -111,7 +111,7 @@ The iso_float bench (`benches/iso_float.sp`) holds SLEEP at VDDL and sweeps A fr
 | largest supply current with SLEEP asserted | 6.30 pA | 0.61 pA | at most 1 nA |
 | same current, sweep at 0.1 mV, run by hand | 6.30 pA | 0.61 pA | |
 
-These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132, on the netlist that `signoff extract` writes, and `python3 -m characterise.isolation --extracted --tenth` at both corners on the same tree. The comparison with the kit's lpflow_inputiso0p_1 is in `reports/isolo_x1.md`. There, at tt with 0.5 ns input edges and 3.2 fF, isolo_x1 on VDDL takes 3.7 times the kit cell's area and its arcs are 450 to 1000 times slower, while it takes a ninth of the energy per transition and leaks 2.6 pW on average against 6.2 pW.
+These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132, on the netlist that `signoff extract` writes, and `python3 -m characterise.isolation --extracted --tenth` at both corners on the same tree. The comparison with the kit's lpflow_inputiso0p_1 is in `reports/isolo_x1.md`. There, at tt with 0.5 ns input edges and 3.2 fF, isolo_x1 on VDDL takes 3.7 times the kit cell's area and its arcs are 550 to 810 times slower, while it takes a ninth of the energy per transition and leaks 2.6 pW on average against 6.2 pW.
 
 ## Timing and power views
 
