@@ -19,7 +19,7 @@ The extracted tap_dw holds no device, so its leakage is that of its n-well to su
 |---|---|---|---|
 | VPWR to VGND current | 1.307e-8 nA | 1.307e-8 nA | at most 1 nA |
 
-Both corners run at 25 C and the junction is saturated at 1.8 V and at 1.62 V, so the two figures agree. By hand, the model's 4.21e-18 A/um2 over the area and 4.94e-18 A/um along the perimeter give 2.98e-17 A at its 30 C. Scaled to 25 C with eg = 1.17 eV and xti = 5.2, with n = 1.0791 for the area and ngspice's default of 1 for the sidewall, this is 1.3066e-8 nA, which `tests/test_tap.py` compares with the bench at tt. These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132.
+Both corners run at 25 C and the junction is saturated at 1.8 V and at 1.62 V, so the two figures agree. In the hand calculation, the model's 4.21e-18 A/um2 over the area and 4.94e-18 A/um along the perimeter give 2.98e-17 A at its 30 C. Scaled to 25 C with eg = 1.17 eV and xti = 5.2, with n = 1.0791 for the area and ngspice's default of 1 for the sidewall, this is 1.3066e-8 nA, which `tests/test_tap.py` compares with the bench at tt. These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132.
 
 ## inv_lv_x1
 
@@ -109,7 +109,7 @@ The iso_float bench (`benches/iso_float.sp`) holds SLEEP at VDDL and sweeps A fr
 |---|---|---|---|
 | highest X with SLEEP asserted, of VDDL | 1.40e-6 | 4.66e-7 | at most 0.1 |
 | largest supply current with SLEEP asserted | 6.30 pA | 0.61 pA | at most 1 nA |
-| same current, sweep at 0.1 mV, run by hand | 6.30 pA | 0.61 pA | |
+| same current, sweep at 0.1 mV, outside signoff | 6.30 pA | 0.61 pA | |
 
 These figures are the spec check of `signoff run signoff/cells.toml` at commit afef132, on the netlist that `signoff extract` writes, and `python3 -m characterise.isolation --extracted --tenth` at both corners on the same tree. The comparison with the kit's lpflow_inputiso0p_1 is in `reports/isolo_x1.md`. There, at tt with 0.5 ns input edges and 3.2 fF, isolo_x1 on VDDL takes 3.7 times the kit cell's area and its arcs are 550 to 810 times slower, while it takes a ninth of the energy per transition and leaks 2.6 pW on average against 6.2 pW.
 
