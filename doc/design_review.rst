@@ -50,7 +50,7 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - high
      - All points of one cell and corner run in one ngspice session, and each transient is sized from the delay of the point before. Every step is timed in CI on 2 cores.
      - the characterisation rows of ``doc/budget.md``, timed in CI on 8 and on 2 cores
-     - covered for inv_lv_x1 and lsup_x1 (70 s on 8 cores, 87 s on 2, in the CI runs of ``doc/budget.md``). The whole library is an estimate until its cells exist.
+     - covered for inv_lv_x1, lsup_x1 and isolo_x1 (89 s on 8 cores, 184 s on 2, in the CI runs of ``doc/budget.md``). The whole library is an estimate until its cells exist.
    * - DR-7
      - A layout fault rebuilt through ``make`` characterises every cell again, which adds about 38 min per fault on 2 cores.
      - medium
