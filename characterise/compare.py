@@ -144,6 +144,16 @@ def _state(when, inputs, where):
     return session.state_key(state)
 
 
+def _template_of(table, templates, where):
+    """The table itself where it holds its index, else the template that it names."""
+    if table["index_1"] is not None:
+        return table
+    name = _word(table.args[0]) if table.args else ""
+    if name not in templates:
+        raise CompareError(f"{where} {table.group_name}: no template {name!r}")
+    return templates[name]
+
+
 def read_liberty(path, cell, pin="A", output="Y", inputs=None):
     """The figures of one arc of a cell, in SI units. inputs names every input of the cell, pin alone by default."""
     try:
@@ -226,12 +236,7 @@ def _read_liberty(path, cell, pin, output, inputs):
         for table in group.groups:
             if table.group_name not in FIGURES:
                 continue
-            source = table
-            if table["index_1"] is None:
-                name = _word(table.args[0]) if table.args else ""
-                if name not in templates:
-                    raise CompareError(f"{where} {table.group_name}: no template {name!r}")
-                source = templates[name]
+            source = _template_of(table, templates, where)
             slews = [value * time for value in _floats(_attribute(source, "index_1", where))]
             loads = [value * farad for value in _floats(_attribute(source, "index_2", where))]
             scale = joule if table.group_name.endswith("_power") else time
@@ -254,12 +259,7 @@ def _read_liberty(path, cell, pin, output, inputs):
                 continue
             if table.group_name in input_power:
                 raise CompareError(f"{where} pin {pin} has more than one {table.group_name}")
-            source = table
-            if table["index_1"] is None:
-                name = _word(table.args[0]) if table.args else ""
-                if name not in templates:
-                    raise CompareError(f"{where} pin {pin} {table.group_name}: no template {name!r}")
-                source = templates[name]
+            source = _template_of(table, templates, f"{where} pin {pin}")
             slews = [value * time for value in _floats(_attribute(source, "index_1", where))]
             rows = table.get_array("values")
             if len(rows) != 1 or len(rows[0]) != len(slews):
