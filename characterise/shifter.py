@@ -187,12 +187,16 @@ def subckt_ports(text, cell):
     return tuple(word.upper() for word in found[1].split() if "=" not in word and word.lower() != "params:")
 
 
-def _check_ports(text, cell, where):
+def check_ports(text, cell, expected, where):
     ports = subckt_ports(text, cell)
     if ports is None:
         raise ValueError(f"{where} defines no subcircuit {cell}")
-    if ports != PORTS[cell]:
-        raise ValueError(f"{where}: {cell} has ports {' '.join(ports)}, not {' '.join(PORTS[cell])}")
+    if ports != tuple(expected):
+        raise ValueError(f"{where}: {cell} has ports {' '.join(ports)}, not {' '.join(expected)}")
+
+
+def _check_ports(text, cell, where):
+    check_ports(text, cell, PORTS[cell], where)
 
 
 def driver_netlist(netlist, root=ROOT):
@@ -224,14 +228,19 @@ def _number(environ, name):
         raise ValueError(f"{name} is not set to a number") from None
 
 
-def signoff_setup(environ=os.environ, root=ROOT):
-    """The set-up that signoff hands a command bench."""
+def signoff_environment(environ=os.environ):
+    """Header, netlist, folder, VPWR and VDDL that signoff hands a command bench."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not environ.get(name):
             raise ValueError(f"{name} is not set; outside signoff, give --corner")
     header, netlist, folder = (Path(environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    return Setup(header, netlist, driver_netlist(netlist, root), _number(environ, "SIGNOFF_VDD"),
-                 _number(environ, "SIGNOFF_VDDL"), folder)
+    return header, netlist, folder, _number(environ, "SIGNOFF_VDD"), _number(environ, "SIGNOFF_VDDL")
+
+
+def signoff_setup(environ=os.environ, root=ROOT):
+    """The set-up that signoff hands a command bench."""
+    header, netlist, folder, vpwr, vddl = signoff_environment(environ)
+    return Setup(header, netlist, driver_netlist(netlist, root), vpwr, vddl, folder)
 
 
 def kit_section(process):

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from characterise.library import ROOT, LibraryError
 from characterise.ngspice import NgspiceError
-from characterise.shifter import Setup, _number, corner_header, parse_values, run_ngspice, subckt_ports
+from characterise.shifter import Setup, check_ports, corner_header, parse_values, run_ngspice, signoff_environment
 from ifacelint import template as rules
 
 CELL = "tap_dw"
@@ -55,21 +55,10 @@ def well_size(gds, cell, template=None):
 
 # SET-UP
 
-def _check_ports(netlist, cell):
-    ports = subckt_ports(Path(netlist).read_text(), cell)
-    if ports is None:
-        raise ValueError(f"{netlist} defines no subcircuit {cell}")
-    if ports != PORTS:
-        raise ValueError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-
-
 def signoff_setup(environ=os.environ):
     """The set-up that signoff hands a command bench."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environ.get(name):
-            raise ValueError(f"{name} is not set; outside signoff, give --corner")
-    header, netlist, folder = (Path(environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    return Setup(header, netlist, None, _number(environ, "SIGNOFF_VDD"), _number(environ, "SIGNOFF_VDDL"), folder)
+    header, netlist, folder, vpwr, vddl = signoff_environment(environ)
+    return Setup(header, netlist, None, vpwr, vddl, folder)
 
 
 def own_setup(corner_name, folder):
@@ -114,7 +103,7 @@ def read_leak(text):
 
 def leakage(setup, cell, gds):
     """Supply current of a cell from VPWR to VGND with its n-well junction, and the well's size."""
-    _check_ports(setup.netlist, cell)
+    check_ports(Path(setup.netlist).read_text(), cell, PORTS, setup.netlist)
     area, perimeter = well_size(gds, cell)
     text = run_ngspice(leakage_deck(setup, cell, area, perimeter), setup.folder, f"{cell}_leak")
     return {"leak_na": read_leak(text), "well_area_um2": area, "well_perimeter_um": perimeter}
