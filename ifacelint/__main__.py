@@ -1,12 +1,22 @@
 import argparse
 import sys
+from pathlib import Path
 
-from ifacelint import original
+from ifacelint import check, original
+from ifacelint import template as rules
+
+EXIT = {"PASS": 0, "FAIL": 1, "ERROR": 2}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ifacelint")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    # CHECK
+    command = commands.add_parser("check", help="one verdict per rule on a row of abutted cells")
+    command.add_argument("row", help="row file, such as tests/cases/ifacelint/example.toml")
+    command.add_argument("--template", default=str(rules.DEFAULT), help="rule file of the template")
+    command.add_argument("--report", help="JSON report (default build/ifacelint/ROW.json)")
 
     # ORIGINAL
     command = commands.add_parser("original",
@@ -15,6 +25,12 @@ def main(argv=None):
     command.add_argument("--kit-gds", default=original.default_kit_gds(),
                          help="GDS of sky130_fd_sc_hd (default from $PDK_ROOT/$PDK)")
     args = parser.parse_args(argv)
+
+    if args.command == "check":
+        report = args.report or Path("build/ifacelint") / f"{Path(args.row).stem}.json"
+        lines, verdict = check.run(args.row, args.template, report)
+        print("\n".join(lines))
+        return EXIT[verdict]
 
     lines, passed = original.run(args.config, args.kit_gds)
     print("\n".join(lines))

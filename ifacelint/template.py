@@ -20,6 +20,8 @@ REQUIRED = {
     "devices": ["low_side", "high_side", "length", "nfet_min_w", "spec_nfet_min_w"],
     "layers": [],
     "drawing": [],
+    "threshold": ["layers", "width", "space"],
+    "lef": ["symmetry", "classes", "metals"],
     "areas": [],
 }
 
@@ -91,6 +93,18 @@ class Template:
         frame = self.data["frame"]
         return self.snap(frame["tap_edge"] + frame["tap_width"] + frame["tap_well_enclosure"])
 
+    # JUNCTION LIMITS
+    @property
+    def junction_limits(self):
+        """Width and space in um that each well and implant layer keeps across a junction."""
+        nwell, drawing, threshold = self.data["nwell"], self.data["drawing"], self.data["threshold"]
+        limits = {"nwell": (nwell["min_width"], nwell["spacing"])}
+        for name in ("nsdm", "psdm"):
+            limits[name] = (drawing["implant_width"], drawing["implant_space"])
+        for name in threshold["layers"]:
+            limits[name] = (threshold["width"], threshold["space"])
+        return limits
+
     @property
     def island_margin(self):
         return self.snap(self.frame_well_edge + self.data["nwell"]["spacing"])
@@ -129,7 +143,7 @@ def _check(data, path):
 
     # LENGTHS ON GRID
     for section in ("site", "rails", "tracks", "pins", "vddl", "nwell", "implants", "frame",
-                    "drawing"):
+                    "drawing", "threshold"):
         for name, value in _lengths(data[section], f"{section}."):
             if name in ("vddl.track",):
                 continue
@@ -144,6 +158,20 @@ def _check(data, path):
     for key in ("length", "nfet_min_w", "spec_nfet_min_w"):
         if not _on_grid(devices[key], grid):
             raise TemplateError(f"{path}: devices.{key} = {devices[key]} is off the {grid} um grid")
+
+    # THRESHOLD LAYERS
+    for name in data["threshold"]["layers"]:
+        if name not in data["layers"]:
+            raise TemplateError(f"{path}: threshold layer '{name}' is not in [layers]")
+
+    # LEF
+    lef = data["lef"]
+    if not all(isinstance(value, str) for value in lef["symmetry"] + lef["classes"]):
+        raise TemplateError(f"{path}: lef.symmetry and lef.classes must be lists of words")
+    for name in lef["metals"]:
+        if name not in data["layers"] or f"{name}_pin" not in data["layers"]:
+            raise TemplateError(f"{path}: lef metal '{name}' needs {name} and {name}_pin in "
+                                f"[layers]")
 
     # SITES
     single, double = data["site"]["unithd"], data["site"]["unithddbl"]

@@ -1,0 +1,134 @@
+import bisect
+
+import klayout.db as db
+
+from ifacelint.findings import finding, um, um2
+from ifacelint.rules import common
+
+RULE = "abutment"
+VDDL = "VDDL"
+
+
+# RAILS
+def rail_nets(row):
+    """Net of each row edge, by the parity of its index, from the template's single-height rails."""
+    nets = {}
+    for net, ys in row.template["rails"]["single"].items():
+        for y in ys:
+            nets[round(y * 1000) // row.row_height % 2] = net
+    return nets
+
+
+def rail_edges(row, placement):
+    box = row.box(placement)
+    return range(-(-box.bottom // row.row_height) * row.row_height, box.top + 1, row.row_height)
+
+
+def rails(row):
+    template = row.template
+    met1 = row.layer(template["rails"]["layer"])
+    half = round(template["rails"]["width"] * 1000) // 2
+    metal = row.region(met1)
+    nets = rail_nets(row)
+    found = []
+
+    # CONTINUITY ALONG EACH EDGE
+    spans = {}
+    for placement in row.placements:
+        box = row.box(placement)
+        for y in rail_edges(row, placement):
+            spans.setdefault(y, db.Region()).insert(db.Box(box.left, y - half, box.right, y + half))
+    for y, band in sorted(spans.items()):
+        for gap in (band.merged() - metal).each():
+            found.append(finding(row, RULE, gap.bbox(), "met1",
+                                 f"{nets[y // row.row_height % 2]} rail broken over "
+                                 f"{um(gap.bbox().width())} um"))
+
+    # NET OF EACH RAIL
+    for placement in row.placements:
+        master = row.masters[placement.cell]
+        inverse = row.trans(placement).inverted()
+        box = row.box(placement)
+        for y in rail_edges(row, placement):
+            line = inverse * db.Box(box.left, y - 1, box.right, y + 1)
+            names = common.names_over(row, master, template["rails"]["layer"], line)
+            expected = nets[y // row.row_height % 2]
+            if expected not in names:
+                carried = " and ".join(sorted(names)) or "no named met1"
+                found.append(finding(row, RULE, db.Point(box.center().x, y), "met1",
+                                     f"rail carries {carried} where the row has {expected}",
+                                     placements=[placement]))
+    return found
+
+
+# WELLS AND IMPLANTS AT JUNCTIONS
+def layers(row):
+    found = []
+    junctions = sorted(row.junctions(), key=lambda junction: junction[2])
+    xs = [junction[2] for junction in junctions]
+    for name, (width, space) in row.template.junction_limits.items():
+        region = row.region(row.layer(name))
+        checks = (("gap", space, region.space_check(round(space * 1000))),
+                  ("width", width, region.width_check(round(width * 1000))))
+        for kind, limit, pairs in checks:
+            for pair in pairs.each():
+                bbox = pair.bbox()
+                for index in range(bisect.bisect_left(xs, bbox.left),
+                                   bisect.bisect_right(xs, bbox.right)):
+                    left, right, x, low, high = junctions[index]
+                    if bbox.top < low or bbox.bottom > high:
+                        continue
+                    distance = pair.distance()
+                    what = (f"gap of {um(distance)} um across the junction, under the {limit} um "
+                            f"spacing" if kind == "gap" else
+                            f"{um(distance)} um wide at the junction, under the {limit} um width")
+                    found.append(finding(row, RULE, bbox, name, what, distance / 1000,
+                                         placements=[left, right]))
+                    break
+    return found
+
+
+# BOUNDARY LAYER
+def boundaries(row):
+    found = []
+    layer = row.template["boundary"]["layer"]
+    for placement, count in common.first_placements(row):
+        master = row.masters[placement.cell]
+        missing = db.Region(master.footprint) - master.region(row.layer(layer))
+        if not missing.is_empty():
+            box = row.trans(placement) * missing.bbox()
+            found.append(finding(row, RULE, box, layer,
+                                 f"areaid.standardc leaves {um2(missing.area())} um2 of the "
+                                 f"boundary uncovered{common.instances(count)}",
+                                 placements=[placement]))
+    return found
+
+
+# VDDL BARS
+def vddl_bars(row):
+    found = []
+    layer = row.template["vddl"]["layer"]
+    for left, right, x, low, high in row.junctions():
+        sides = []
+        for placement, strip in ((left, db.Box(x - 1, low, x, high)),
+                                 (right, db.Box(x, low, x + 1, high))):
+            master = row.masters[placement.cell]
+            bars = common.named(row, master, layer, VDDL).transformed(row.trans(placement))
+            sides.append(sorted((piece.bbox().bottom, piece.bbox().top)
+                                for piece in (bars & db.Region(strip)).each()))
+        if not all(VDDL in row.masters[p.cell].supplies for p in (left, right)):
+            continue
+        if not sides[0] or not sides[1]:
+            found.append(finding(row, RULE, db.Point(x, (low + high) // 2), layer,
+                                 "VDDL bar ends at a junction between two low-side cells",
+                                 placements=[left, right]))
+        elif sides[0] != sides[1]:
+            found.append(finding(row, RULE, db.Point(x, sides[0][0][0]), layer,
+                                 f"VDDL bar at y = {um(sides[0][0][0])} to {um(sides[0][0][1])} "
+                                 f"meets one at {um(sides[1][0][0])} to {um(sides[1][0][1])}",
+                                 placements=[left, right]))
+    return found
+
+
+def check(row):
+    return rails(row) + layers(row) + boundaries(row) + vddl_bars(row)
