@@ -14,7 +14,7 @@ REQUIRED = {
     "pins": ["layer", "width", "end_offset", "edge_keepout"],
     "boundary": ["layer"],
     "vddl": ["layer", "track", "width"],
-    "nwell": ["single_band", "double_band", "overhang", "spacing", "min_width"],
+    "nwell": ["single_band", "double_band", "overhang", "spacing", "min_width", "body_pins"],
     "implants": ["ptap_band", "ntap_band"],
     "frame": ["tap_edge", "tap_width", "tap_well_enclosure", "ntap_band", "island_band"],
     "devices": ["low_side", "high_side", "length", "nfet_min_w", "spec_nfet_min_w"],

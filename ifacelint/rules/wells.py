@@ -33,10 +33,11 @@ class Index:
 def supply_texts(row):
     """Supply names on each metal, placed: LEF POWER and GROUND pins of the cell they sit in."""
     template = row.template
+    bodies = set(template["nwell"]["body_pins"])
     found = []
     for placement in row.placements:
         master = row.masters[placement.cell]
-        supplies = master.supplies
+        supplies = master.supplies - bodies
         trans = row.trans(placement)
         for metal, _ in STACK:
             for suffix in ("_label", "_pin"):

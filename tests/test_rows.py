@@ -1,0 +1,93 @@
+import itertools
+
+import pytest
+
+from ifacelint import lef
+from ifacelint import row as rows
+from ifacelint import template as rules
+from ifacelint.check import judge
+from ifacelint.rules import RULES
+
+TEMPLATE = rules.load()
+OWN = ["tap_dw", "inv_lv_x1", "lsup_x1", "isolo_x1"]
+KIT = "sky130_fd_sc_hd__"
+NEIGHBOURS = [("inv_1", "nand2_1"), ("dfxtp_1", "fa_1"), ("mux2_1", "tapvpwrvgnd_1"),
+              ("lpflow_lsbuf_lh_isowell_tap_1", "fill_2")]
+UPPER = {"N": "FS", "FN": "S"}
+
+
+def macros():
+    paths = [f"lef/{cell}.lef" for cell in OWN]
+    return lef.read(paths, rows.expand(rows.DEFAULT_TECH_LEF))
+
+
+SIZES = {name: macro.size for name, macro in macros().items()}
+ROW_HEIGHT = round(TEMPLATE.site("unithd")["height"] * 1000)
+SITE = round(TEMPLATE.site("unithd")["width"] * 1000)
+
+
+def double(cell):
+    return SIZES[cell][1] > ROW_HEIGHT
+
+
+def row_pair(entries):
+    """The lower row as given and, beside a double-height cell, the upper row of the others."""
+    lower = [(cell, orient, 0) for cell, orient in entries]
+    heights = {double(cell) for cell, _ in entries if cell in SIZES}
+    if heights != {True, False} and not any(cell not in SIZES for cell, _ in entries):
+        return [lower]
+    upper = []
+    for cell, orient in entries:
+        if cell in SIZES and double(cell):
+            upper.append((None, None, SIZES[cell][0] // SITE))
+        elif cell.startswith(KIT) and cell.endswith("isowell_tap_1"):
+            upper.append((None, None, 14))
+        else:
+            upper.append((cell, UPPER[orient], 0))
+    return [lower, upper]
+
+
+def own_findings(spec):
+    row = rows.build(TEMPLATE, spec)
+    found = {}
+    for rule in RULES:
+        verdict, findings, error = judge(row, rule)
+        assert verdict != "ERROR", error
+        own = [finding.line() for finding in findings if finding.own]
+        if own:
+            found[rule] = own
+    return found
+
+
+# EVERY CELL ALONE
+@pytest.mark.parametrize("cell, orient", [(cell, orient) for cell in OWN
+                                          for orient in ("N", "FN") + (("FS", "S") if double(cell)
+                                                                        else ())])
+def test_alone(cell, orient):
+    assert own_findings([[(cell, orient, 0)]]) == {}
+
+
+# EVERY PAIR IN BOTH ORDERS AND FLIPS
+PAIRS = [(a, b, oa, ob) for a, b in itertools.product(OWN, OWN)
+         for oa, ob in itertools.product(("N", "FN"), repeat=2)]
+PAIRS += [(a, b, oa, ob) for a, b in itertools.product(OWN[1:], OWN[1:])
+          for oa, ob in itertools.product(("FS", "S"), repeat=2)]
+
+
+@pytest.mark.parametrize("left, right, left_orient, right_orient", PAIRS)
+def test_pair(left, right, left_orient, right_orient):
+    if left_orient in ("FS", "S"):
+        spec = [[(left, left_orient, 0), (right, right_orient, 0)]]
+    else:
+        spec = row_pair([(left, left_orient), (right, right_orient)])
+    assert own_findings(spec) == {}
+
+
+# BETWEEN KIT CELLS AND TAPS
+@pytest.mark.parametrize("cell, orient, neighbours",
+                         [(cell, orient, pair) for cell in OWN for orient in ("N", "FN")
+                          for pair in NEIGHBOURS])
+def test_between_kit_cells(cell, orient, neighbours):
+    left, right = (KIT + name for name in neighbours)
+    spec = row_pair([("tap_dw", "N"), (left, "N"), (cell, orient), (right, "N"), ("tap_dw", "N")])
+    assert own_findings(spec) == {}
