@@ -2,17 +2,18 @@ SHELL := /bin/bash
 .SHELLFLAGS := -euo pipefail -c
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all install views lef extract characterise liberty test clean
+.PHONY: all install views check lef extract characterise liberty test clean
 
 CELLS := tap_dw inv_lv_x1 lsup_x1 isolo_x1
 CONFIG := signoff/cells.toml
+ROW := tests/cases/ifacelint/example.toml
 STAMP := build/install.stamp
 TIMES := build/times.txt
 
 # Step timer, appends "step seconds" to build/times.txt
 timed = start=$$(date +%s); $(2); mkdir -p build; echo "$(1) $$(( $$(date +%s) - start ))" >> $(TIMES)
 
-all: install views characterise
+all: install views check characterise
 
 # PYTHON PACKAGES
 install: $(STAMP)
@@ -27,6 +28,10 @@ $(STAMP): pyproject.toml
 # copy's own cellgen from the working folder instead.
 views:
 	$(call timed,views,python3 -m cellgen --out build $(CELLS))
+
+# ROW CHECK
+check:
+	$(call timed,check,python3 -m ifacelint check $(ROW))
 
 lef:
 	cp build/lef/*.lef lef/

@@ -1,9 +1,11 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 
 from ifacelint import row as rows
 from ifacelint import template as rules
+from ifacelint import check
 from ifacelint.check import judge
 from ifacelint.rules import lef as lef_rule
 
@@ -67,3 +69,11 @@ def test_lef_findings_are_symmetry_and_pin_marking():
         kinds.setdefault(kind, []).append(finding.line())
     assert "other" not in kinds, kinds.get("other")
     assert set(kinds) == {"symmetry", "marker", "layer", "substrate"}
+
+
+# README EXAMPLE
+def test_readme_shows_the_example_output():
+    lines, verdict = check.run("tests/cases/ifacelint/example.toml")
+    readme = Path("README.md").read_text()
+    assert verdict == "PASS"
+    assert "\n".join(lines) in readme

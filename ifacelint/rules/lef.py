@@ -40,7 +40,7 @@ def header(row, placement, count):
     if list(macro.symmetry) != template["lef"]["symmetry"]:
         problems.append(f"SYMMETRY {' '.join(macro.symmetry) or 'none'} where the rule file gives "
                         f"{' '.join(template['lef']['symmetry'])}")
-    return [finding(row, RULE, where, "lef", problem + common.instances(count),
+    return [finding(row, RULE, where, "macro", problem + common.instances(count),
                     placements=[placement]) for problem in problems]
 
 

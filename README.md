@@ -11,7 +11,57 @@ make
 make test
 ```
 
-`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1`, `lsup_x1` and `isolo_x1`), building the GDS and LEF of every cell, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs the originality check of cells with no device, pytest and the sign-off, and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1`, `lsup_x1` and `isolo_x1`), building the GDS and LEF of every cell, running `ifacelint check` on the example row, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs the originality check of cells with no device, pytest and the sign-off, and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+
+## Checking a row
+
+`ifacelint check ROW` (or `python3 -m ifacelint check ROW`) abuts the cells of a row file in one klayout.db layout and gives one verdict per rule.
+
+| Rule | Fails when |
+|---|---|
+| abutment | a met1 rail is broken along an edge of a row or carries the other supply, an nwell, nsdm, psdm, lvtn or hvtp shape leaves a gap or a neck across a side-by-side junction under the layer's spacing or width, areaid.standardc does not cover a boundary, or a VDDL bar ends at a junction between two low-side cells |
+| grid | a vertex lies off the 0.005 um grid (read in the GDS's own database unit), a boundary is not whole sites at the origin, a cell is placed off the site grid, or an li1 pin edge is not at its fixed offset from its track, in whole nanometres |
+| wells | an n-well is tied through n-tap, contacts and metal to no supply or to more than one (the kit's body pins VPB and VNB count as none), or two separate n-wells lie closer than 1.27 um |
+| lef | the LEF cannot be read, its SIZE, ORIGIN, SITE, CLASS or SYMMETRY differ from the boundary and the rule file, a pin differs from the GDS pin shapes of its net, or li1, met1 or met2 lies under no pin and no obstruction |
+
+The verdict of a rule is FAIL when a finding touches one of our cells, PASS when findings touch only kit cells (they are listed with `kit`), and ERROR when the rule could not run. The exit code is 0 only when every rule passes, 1 on a FAIL and 2 on an ERROR. A JSON report goes to `build/ifacelint/ROW.json` unless `--report` names another file.
+
+A row file lists rows from the bottom up, 2.72 um apart, even rows N and odd rows FS unless an entry names its orientation (N, FN, S or FS). A number is a count of empty sites, which the row above a double-height cell needs. Our cells are read from `build/gds` and `lef/`, those named `sky130_fd_sc_hd__*` from the kit in place. `[[library]]` tables (name, own, gds, lef, prefix) and `tech_lef` replace these defaults.
+
+```
+$ cat tests/cases/ifacelint/example.toml
+# Two double-height cells of ours beside a kit inverter, between taps. The
+# upper row leaves the 26 sites of inv_lv_x1 and lsup_x1 empty.
+[[row]]
+cells = ["tap_dw", "sky130_fd_sc_hd__inv_1", "inv_lv_x1", "lsup_x1 FN", "tap_dw"]
+
+[[row]]
+cells = ["tap_dw", "sky130_fd_sc_hd__inv_1", 26, "tap_dw"]
+$ ifacelint check tests/cases/ifacelint/example.toml
+tests/cases/ifacelint/example.toml: 8 cells, 2 rows
+abutment PASS: 0 on own cells, 0 on kit cells
+grid PASS: 0 on own cells, 6 on kit cells
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (0.820, 1.190): pin A left edge at 0.360 um is 215 nm from its place by the tracks (and 1 more instance)
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (0.990, 1.190): pin A right edge at 0.530 um is 215 nm from its place by the tracks (and 1 more instance)
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (1.280, 1.190): pin Y left edge at 0.820 um is 215 nm from its place by the tracks (and 1 more instance)
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (1.450, 1.190): pin Y right edge at 0.990 um is 215 nm from its place by the tracks (and 1 more instance)
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (1.280, 1.530): pin Y left edge at 0.820 um is 215 nm from its place by the tracks (and 1 more instance)
+  kit grid: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (1.450, 1.530): pin Y right edge at 0.990 um is 215 nm from its place by the tracks (and 1 more instance)
+wells PASS: 0 on own cells, 0 on kit cells
+lef PASS: 0 on own cells, 7 on kit cells
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), met1 at (1.150, 0.000): pin VGND differs from the GDS pin shapes over 0.6335 um2 (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), pwell at (1.135, 0.550): pin VNB differs from the GDS pin shapes over 0.8484 um2 (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (0.945, 1.195): pin A differs from the GDS pin shapes over 0.0503 um2 (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), macro at (1.150, 1.360): SYMMETRY X Y R90 where the rule file gives X Y (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), li1 at (1.345, 1.360): pin Y differs from the GDS pin shapes over 0.6115 um2 (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), nwell at (1.150, 2.107): pin VPB differs from the GDS pin shapes over 2.7959 um2 (and 1 more instance)
+  kit lef: sky130_fd_sc_hd__inv_1 at (0.460, 0.000), met1 at (1.150, 2.720): pin VPWR differs from the GDS pin shapes over 0.6335 um2 (and 1 more instance)
+IFACELINT PASS
+```
+
+The LEF is read through OpenROAD's odb (`openroad -python`), behind a strict statement pass of our own that refuses what odb takes without a word (a pin without USE or DIRECTION, a layer that the tech LEF does not define, an unknown statement). signoff's faults check plants three faults in a copy of the project, each a patch in `tests/faults/` that rebuilds only inv_lv_x1 (`make views lef CELLS=inv_lv_x1`), and `ifacelint check tests/cases/ifacelint/faults.toml` must fail it: the VDDL island widened 0.6 um past the cell's edge (wells), and pin A moved 0.005 um in x and in y (grid).
+
+Findings on the kit's own cells in rows of inv_1, nand2_1, dfxtp_1, fa_1, mux2_1, tapvpwrvgnd_1 and lpflow_lsbuf_lh_isowell_tap_1 are classified in `reports/ifacelint_kit.md`.
 
 ## Tools
 
@@ -36,7 +86,7 @@ The package is installed in editable mode into the machine's Python 3.11. Its de
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration and the pending list |
 | `reports/` | short reports, each naming the command and commit that made it |
-| `tests/` | pytest suite, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
+| `tests/` | pytest suite, with `cases/` for inputs we write (row files in `cases/ifacelint/`), `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
 | `doc/` | design review table, datasheet and budgets |
 
 GDS, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
@@ -48,6 +98,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `make` | installs the Python packages once, builds GDS and LEF of every cell, extracts their netlists and characterises them into `build/lib` and `build/verilog` |
 | `make test` | `make`, then `python3 -m ifacelint original`, pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
 | `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
+| `make check` | `ifacelint check` on the example row, `tests/cases/ifacelint/example.toml` |
 | `make lef` | copies the rebuilt LEF into `lef/` after a layout change |
 | `make extract` | `signoff extract`, which writes `build/extracted/CELL.spice` |
 | `make characterise` | `python3 -m characterise`: extraction, one ngspice session per cell and corner in parallel, then Liberty and Verilog |
@@ -55,6 +106,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `python3 -m characterise.shifter vddl_sweep --corner tt` | a command bench of lsup_x1 by hand (also `powerup`, and `--extracted` for the extracted netlists) |
 | `python3 -m characterise.isolation --corner tt` | the iso_float bench of isolo_x1 by hand (`--extracted` for the extracted netlist, `--tenth` for a tenth of its step) |
 | `python3 -m characterise.tap --corner tt` | the tap bench by hand, on the extracted tap_dw with its n-well junction |
+| `ifacelint check ROW` | one verdict per rule on a row file, with a JSON report in `build/ifacelint/` |
 | `python3 -m ifacelint original signoff/cells.toml` | compares each cell with no device with the kit's cells of its size, as signoff's original check does not |
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
