@@ -45,18 +45,22 @@ def rails(row):
                                  f"{um(gap.bbox().width())} um"))
 
     # NET OF EACH RAIL
+    carried = {}
     for placement in row.placements:
         master = row.masters[placement.cell]
         inverse = row.trans(placement).inverted()
         box = row.box(placement)
         for y in rail_edges(row, placement):
             line = inverse * db.Box(box.left, y - 1, box.right, y + 1)
-            names = common.names_over(row, master, template["rails"]["layer"], line)
+            key = (placement.cell, line.to_s())
+            if key not in carried:
+                carried[key] = common.names_over(row, master, template["rails"]["layer"], line)
+            names = carried[key]
             expected = nets[y // row.row_height % 2]
             if expected not in names:
-                carried = " and ".join(sorted(names)) or "no named met1"
+                on_rail = " and ".join(sorted(names)) or "no named met1"
                 found.append(finding(row, RULE, db.Point(box.center().x, y), "met1",
-                                     f"rail carries {carried} where the row has {expected}",
+                                     f"rail carries {on_rail} where the row has {expected}",
                                      placements=[placement]))
     return found
 
@@ -106,18 +110,19 @@ def boundaries(row):
 
 # VDDL BARS
 def vddl_bars(row):
+    """Bars of two low-side cells, those with a met2 shape labelled VDDL, meet across a junction."""
     found = []
     layer = row.template["vddl"]["layer"]
     for left, right, x, low, high in row.junctions():
-        sides = []
-        for placement, strip in ((left, db.Box(x - 1, low, x, high)),
-                                 (right, db.Box(x, low, x + 1, high))):
-            master = row.masters[placement.cell]
-            bars = common.named(row, master, layer, VDDL).transformed(row.trans(placement))
-            sides.append(sorted((piece.bbox().bottom, piece.bbox().top)
-                                for piece in (bars & db.Region(strip)).each()))
-        if not all(VDDL in row.masters[p.cell].supplies for p in (left, right)):
+        bars = [common.named(row, row.masters[p.cell], layer, VDDL) for p in (left, right)]
+        if bars[0].is_empty() or bars[1].is_empty():
             continue
+        sides = []
+        for placement, region, strip in ((left, bars[0], db.Box(x - 1, low, x, high)),
+                                         (right, bars[1], db.Box(x, low, x + 1, high))):
+            placed = region.transformed(row.trans(placement))
+            sides.append(sorted((piece.bbox().bottom, piece.bbox().top)
+                                for piece in (placed & db.Region(strip)).each()))
         if not sides[0] or not sides[1]:
             found.append(finding(row, RULE, db.Point(x, (low + high) // 2), layer,
                                  "VDDL bar ends at a junction between two low-side cells",

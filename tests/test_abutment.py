@@ -1,0 +1,132 @@
+import pytest
+
+import cells
+from ifacelint.check import judge, summary
+from ifacelint.rules import RULES
+
+RULE = "abutment"
+GRID = cells.GRID
+LIMITS = cells.TEMPLATE.junction_limits
+MIN_WIDTH, SPACING = LIMITS["nwell"]
+SPACES = {layer: space for layer, (_, space) in LIMITS.items()}
+GAPS = (round(SPACING - 40 * GRID, 3), round(SPACING - 10 * GRID, 3))
+
+
+def test_base_cells_pass_every_rule(tmp_path, catalogue_lef):
+    row = cells.build(tmp_path, catalogue_lef, [["plain_a", "plain_b", 4, "plain_c"], ["plain_b"],
+                                                [6, "low_a", "low_b"]])
+    for rule in RULES:
+        assert judge(row, rule) == ("PASS", [], None), rule
+
+
+# RAILS
+@pytest.mark.parametrize("short, fails", [(GRID, True), (0, False)])
+def test_rail_short_of_the_edge(tmp_path, catalogue_lef, short, fails):
+    left = cells.single("plain_a")
+    half = cells.RAIL / 2
+    left.reshape("met1", "VPWR", cells.rect(0, cells.HEIGHT - half, cells.WIDTH - short,
+                                            cells.HEIGHT + half))
+    row = cells.build(tmp_path, catalogue_lef, [["plain_a", "plain_b"]], left)
+    verdict, found = cells.details(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert found == [f"VPWR rail broken over {short:.3f} um"]
+    else:
+        assert verdict == "PASS"
+
+
+@pytest.mark.parametrize("orient, fails", [("FS", True), ("N", False), ("FN", False)])
+def test_rail_nets_by_orientation(tmp_path, catalogue_lef, orient, fails):
+    row = cells.build(tmp_path, catalogue_lef, [[f"plain_a {orient}"]])
+    verdict, found = cells.details(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert sorted(found) == ["rail carries VGND where the row has VPWR",
+                                 "rail carries VPWR where the row has VGND"]
+    else:
+        assert verdict == "PASS"
+
+
+# WELLS AND IMPLANTS AT JUNCTIONS
+@pytest.mark.parametrize("layer, gap, fails",
+                         [(layer, round(space - GRID, 3), True) for layer, space in SPACES.items()]
+                         + [(layer, space, False) for layer, space in SPACES.items()]
+                         + [(layer, 0, False) for layer in SPACES])
+def test_gap_across_the_junction(tmp_path, catalogue_lef, layer, gap, fails):
+    verdict, found = cells.findings(cells.gapped(tmp_path, catalogue_lef, layer, [gap]), RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.value, finding.detail) for finding in found] == [
+            (layer, pytest.approx(gap), f"gap of {gap:.3f} um across the junction, under the "
+                                        f"{SPACES[layer]} um spacing")]
+    else:
+        assert verdict == "PASS"
+
+
+@pytest.mark.parametrize("neck, fails", [(round(MIN_WIDTH - GRID, 3), True), (MIN_WIDTH, False)])
+def test_nwell_neck_at_the_junction(tmp_path, catalogue_lef, neck, fails):
+    drawing = cells.single("plain_a")
+    drawing.remove("nwell")
+    low, _ = cells.BANDS["nwell"]
+    drawing.band("nwell", 1.0, 1.0)
+    drawing.box("nwell", 0, low, 1.0, low + neck)
+    drawing.box("nwell", cells.WIDTH - 1.0, low, cells.WIDTH, low + neck)
+    row = cells.build(tmp_path, catalogue_lef, [["plain_a", "plain_a"]], drawing)
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.detail) for finding in found] == [
+            ("nwell", f"{neck:.3f} um wide at the junction, under the {MIN_WIDTH} um width")]
+    else:
+        assert verdict == "PASS"
+
+
+@pytest.mark.parametrize("gaps", [GAPS, GAPS[::-1]])
+def test_closest_gap_comes_first(tmp_path, catalogue_lef, gaps):
+    verdict, found, error = judge(cells.gapped(tmp_path, catalogue_lef, "nwell", gaps), RULE)
+    assert verdict == "FAIL"
+    assert [finding.value for finding in found] == [pytest.approx(min(gaps)),
+                                                    pytest.approx(max(gaps))]
+    assert summary(RULE, verdict, found, error) == (f"{RULE} FAIL: 2 on own cells, 0 on kit cells, "
+                                                    f"closest {min(gaps):.3f} um")
+
+
+# BOUNDARY LAYER
+@pytest.mark.parametrize("short, fails", [(GRID, True), (0, False)])
+def test_boundary_layer_short_of_the_edge(tmp_path, catalogue_lef, short, fails):
+    drawing = cells.single("plain_a")
+    drawing.remove("areaid_sc")
+    drawing.box("areaid_sc", 0, 0, cells.WIDTH - short, cells.HEIGHT)
+    row = cells.build(tmp_path, catalogue_lef, [["plain_a", "plain_b"]], drawing)
+    verdict, found = cells.details(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert found == [f"areaid.standardc leaves {short * cells.HEIGHT:.4f} um2 of the boundary "
+                         "uncovered"]
+    else:
+        assert verdict == "PASS"
+
+
+# VDDL BARS
+@pytest.mark.parametrize("shift, fails", [(GRID, True), (0, False)])
+def test_vddl_bars_meet(tmp_path, catalogue_lef, shift, fails):
+    right = cells.low("low_b", bar_shift=shift)
+    row = cells.build(tmp_path, catalogue_lef, [["low_a", "low_b"]], right)
+    verdict, found = cells.details(row, RULE)
+    low, high = cells.VDDL_Y - cells.VDDL_WIDTH / 2, cells.VDDL_Y + cells.VDDL_WIDTH / 2
+    if fails:
+        assert verdict == "FAIL"
+        assert found == [f"VDDL bar at y = {low:.3f} to {high:.3f} meets one at "
+                         f"{low + shift:.3f} to {high + shift:.3f}"]
+    else:
+        assert verdict == "PASS"
+
+
+def test_vddl_bars_without_lef_do_not_pass(tmp_path):
+    """With the LEF unread no cell has VDDL among its supplies, and the bar check must not be
+    skipped as a pass."""
+    lef = cells.write_lef(tmp_path, [cells.low("low_a"), cells.low("low_b")], "USE GROUND ;",
+                          "USEE GROUND ;")
+    row = cells.build(tmp_path, lef, [["low_a", "low_b"]], cells.low("low_b", bar_shift=GRID))
+    assert row.lef_error
+    assert judge(row, RULE)[0] in ("FAIL", "ERROR")
