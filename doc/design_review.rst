@@ -25,8 +25,8 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - A 1.46 um island margin allowed only for the neighbour's well. The frame's own tap well reaches x = 0.485 at least, which leaves the island 0.81 to 0.98 um from it and breaks nwell.2a in every low-side cell.
      - medium
      - The rule file derives the margin as the frame well edge plus 1.27 um, at least 1.755 um. inv_lv_x1 grows to 10 sites.
-     - signoff drc on inv_lv_x1 in the CI run of issue 2, and on lsup_x1 and isolo_x1 in every CI run since. The wells case with the island 0.005 um inside the margin comes with the wells rule.
-     - covered by signoff drc on every low-side cell. The wells case is open until the wells rule is built.
+     - signoff drc on inv_lv_x1 in the CI run of issue 2, and on lsup_x1 and isolo_x1 in every CI run since, and ``tests/test_island_margin.py``, in which inv_lv_x1 with its island 0.005 um inside the margin fails the wells rule at 1.265 um and passes at the margin
+     - covered
    * - DR-3
      - With candidates only at track crossings, 7 of the 65 signal pins of 20 common sky130_fd_sc_hd cells have no access point (inv_1 A and Y, mux2_1 A0, dfxtp_1 D, dfrtp_1 RESET_B, fa_1 A and B). After routing, metal covers every access point, so the routed block could not pass.
      - medium
@@ -37,14 +37,14 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - A grid rule that fails only a pin left without an access point passes a 0.17 um pin moved 0.005 um in y, or a wider pin moved in x, because an mcon still fits. The planted off-grid fault would pass.
      - medium
      - The rule file fixes each pin edge relative to its track, and the grid rule compares every edge in whole nanometres.
-     - two ``[[fault]]`` entries, one moved in x and one in y
-     - open until the grid rule is built
+     - the ``[[fault]]`` entries pin_offgrid_x and pin_offgrid_y, which signoff's faults check finds caught by ``ifacelint check``, and ``tests/test_grid.py::test_pin_off_its_tracks`` in x and in y
+     - covered
    * - DR-5
      - KLayout's LEF reader accepts ``USEE SIGNAL`` and a pin on an unknown layer without a message, and drops SITE, CLASS and SYMMETRY. A garbled LEF, or one that lost its symmetry, would pass.
      - medium
      - LEF is read through OpenROAD's odb, behind a strict statement pass of our own where odb is silent. SITE, CLASS and SYMMETRY are compared with the rule file.
-     - garbled-LEF cases in the pytest suite
-     - open until the lef rule is built
+     - the garbled cases of ``tests/test_lef.py`` (``USEE SIGNAL`` and other statements that odb refuses, and a layer the tech LEF lacks, a pin without USE or DIRECTION and lowercase keywords, which odb takes without an error), and ``tests/test_lef_rule.py::test_header_differs``, in which SYMMETRY X alone fails the lef rule
+     - covered
    * - DR-6
      - Characterising 10 arcs on 5 by 5 tables at 2 corners takes 500 transients. At 8.7 s each, the study deck's time with its model load, that is 36 min on 2 cores, and the budget came to 71 min before any fault ran.
      - high
@@ -56,7 +56,7 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - medium
      - ``make views CELLS=...`` rebuilds only the GDS and LEF of the named cells, and every layout fault uses it.
      - the ``[[fault]]`` builds, timed in CI
-     - partly covered. ``make views CELLS=...`` is in place, and the fault builds come with the faults.
+     - covered. The three layout faults rebuild only inv_lv_x1 with ``make views lef CELLS=inv_lv_x1``, and signoff's faults check took FAULTS_TIME in the CI run of ``doc/budget.md``.
    * - DR-8
      - The VDDL sweep counted an edge only inside the bench window. A plain mirror at ss falls in 1.2 us at 0.4 V and in 40 us at 0.2 V, so a 1 us window reports about 0.42 V and a 100 us window reports below 0.2 V. A fixed-count bisection whose upper end already fails returns that end as the answer.
      - medium

@@ -122,11 +122,10 @@ def test_vddl_bars_meet(tmp_path, catalogue_lef, shift, fails):
         assert verdict == "PASS"
 
 
-def test_vddl_bars_without_lef_do_not_pass(tmp_path):
-    """With the LEF unread no cell has VDDL among its supplies, and the bar check must not be
-    skipped as a pass."""
+def test_vddl_bars_judged_without_lef(tmp_path):
+    """The bars are found by their GDS labels, so an unread LEF cannot turn the check into a pass."""
     lef = cells.write_lef(tmp_path, [cells.low("low_a"), cells.low("low_b")], "USE GROUND ;",
                           "USEE GROUND ;")
     row = cells.build(tmp_path, lef, [["low_a", "low_b"]], cells.low("low_b", bar_shift=GRID))
     assert row.lef_error
-    assert judge(row, RULE)[0] in ("FAIL", "ERROR")
+    assert judge(row, RULE)[0] == "FAIL"

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import cells
@@ -52,6 +53,17 @@ def test_cells_placed_in_rows(tmp_path, catalogue_lef):
     assert [(row.box(p).left, row.box(p).bottom) for p in placements] == \
         [(p.x, p.y) for p in placements]
     assert row.junctions() == [(placements[0], placements[1], width, 0, height)]
+
+
+@pytest.mark.parametrize("entries", [["plain_a", 3, "plain_b"], ["plain_b", 3, "plain_a"]])
+def test_nearest_placement_to_a_spot_outside_every_cell(tmp_path, catalogue_lef, entries):
+    row = cells.build(tmp_path, catalogue_lef, [entries])
+    first, second = row.placements
+    gap_left = row.box(first).right
+    spot = db.Box(gap_left + 100, 0, gap_left + 100, 0)
+    assert row.at(spot) == [first]
+    spot = db.Box(row.box(second).left - 100, 0, row.box(second).left - 100, 0)
+    assert row.at(spot) == [second]
 
 
 # ROW FILES THAT CANNOT BE CHECKED
