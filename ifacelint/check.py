@@ -18,6 +18,8 @@ def judge(row, rule):
         frame = traceback.extract_tb(error.__traceback__)[-1]
         return "ERROR", [], (f"crash: {type(error).__name__}: {error} "
                              f"({Path(frame.filename).name}:{frame.lineno})")
+    # A corner seen from two junctions gives the same finding twice
+    found = list(dict.fromkeys(found))
     found.sort(key=lambda f: (not f.own, f.value is None, f.value or 0, f.y, f.x, f.detail))
     return ("FAIL" if any(f.own for f in found) else "PASS"), found, None
 

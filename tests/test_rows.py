@@ -91,3 +91,11 @@ def test_between_kit_cells(cell, orient, neighbours):
     left, right = (KIT + name for name in neighbours)
     spec = row_pair([("tap_dw", "N"), (left, "N"), (cell, orient), (right, "N"), ("tap_dw", "N")])
     assert own_findings(spec) == {}
+
+
+# TAPS IN A CHECKERBOARD
+def test_taps_in_a_checkerboard_among_kit_cells():
+    fill = KIT + "inv_1"
+    spec = [[(fill, "N", 0), ("tap_dw", "N", 0), (fill, "N", 0)],
+            [(fill, "FS", 0), (KIT + "fill_1", "FS", 0), ("tap_dw", "FS", 0), (fill, "FS", 0)]]
+    assert own_findings(spec) == {}

@@ -11,6 +11,8 @@ tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site w
 | VPWR | met1 | inout | power |
 | VGND | met1 | inout | ground |
 
+Like every sky130_fd_sc_hd cell, tap_dw carries nsdm 0.19 um about its VGND edge, psdm 0.19 um about its VPWR edge and hvtp from y = 1.25 to 2.72 um across its whole width. Without them a tap_dw left a hole in the kit cells' hvtp, and two tap_dw one site apart in rows that share VPWR (as a checkerboard of taps places them) made the kit cells' hvtp meet corner to corner. `ifacelint check` found this at the side-by-side junctions, and the kit's KLayout deck with its front-end rules gave two hvtp.1 errors on that row before the change and none after (`tests/test_rows.py::test_taps_in_a_checkerboard_among_kit_cells` holds the row).
+
 signoff's original check leaves out cells that hold no device, so it does not judge tap_dw. `python3 -m ifacelint original signoff/cells.toml` compares every such cell with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset, and fails the cell if all five layers are equal.
 
 The extracted tap_dw holds no device, so its leakage is that of its n-well to substrate junction. The tap bench (`python3 -m characterise.tap`) adds that junction between VPWR and VGND as the kit's sky130_fd_pr__model__parasitic__diode_pd2nw. This model of the combined models is the kit's nwdiode and has the densities of the ps2nw model in libs.tech/ngspice. Its area and perimeter are measured on the n-well of build/gds/tap_dw.gds with klayout.db, 1.348 um2 and 4.89 um (0.84 um by 1.605 um). The whole drawn well is counted, with the 0.19 um overhang past each side edge, as for a tap alone at the end of a row. In a row the overhangs merge with the neighbours' wells, so the figure is an upper bound. The deck sets gmin to 0, because ngspice's 1 pS across the junction would carry 1.8 pA and hide the junction current.
