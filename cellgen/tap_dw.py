@@ -32,10 +32,7 @@ def build(template):
     contacts = cell.tap(x0, implant_low + enclosure, x1, implant_high - enclosure, "VGND")
     cell.rect("li1", x0, li_half, x1, contacts[-1][3] + cell.rule("li1_contact_end"), "VGND")
 
-    # EDGE BANDS
-    edge = nm(implants["edge_half"])
-    cell.rect("nsdm", 0, -edge, cell.width, edge)
-    cell.rect("psdm", 0, vpwr - edge, cell.width, vpwr + edge)
+    # HVTP BAND
     hvtp_low, hvtp_high = map(nm, implants["hvtp_band"])
     cell.rect("hvtp", 0, hvtp_low, cell.width, hvtp_high)
     return cell

@@ -20,7 +20,7 @@ REQUIRED = {
     "devices": ["low_side", "high_side", "length", "nfet_min_w", "spec_nfet_min_w"],
     "layers": [],
     "drawing": [],
-    "threshold": ["layers", "width", "space"],
+    "threshold": ["layers", "width", "space", "area"],
     "lef": ["symmetry", "classes", "metals"],
     "areas": [],
 }
@@ -96,13 +96,13 @@ class Template:
     # JUNCTION LIMITS
     @property
     def junction_limits(self):
-        """Width and space in um that each well and implant layer keeps across a junction."""
+        """Width and space in um, and area in um2 or None, of each well and implant layer."""
         nwell, drawing, threshold = self.data["nwell"], self.data["drawing"], self.data["threshold"]
-        limits = {"nwell": (nwell["min_width"], nwell["spacing"])}
+        limits = {"nwell": (nwell["min_width"], nwell["spacing"], None)}
         for name in ("nsdm", "psdm"):
-            limits[name] = (drawing["implant_width"], drawing["implant_space"])
+            limits[name] = (drawing["implant_width"], drawing["implant_space"], self.area(name))
         for name in threshold["layers"]:
-            limits[name] = (threshold["width"], threshold["space"])
+            limits[name] = (threshold["width"], threshold["space"], threshold["area"])
         return limits
 
     @property

@@ -7,8 +7,8 @@ from ifacelint.rules import RULES
 RULE = "abutment"
 GRID = cells.GRID
 LIMITS = cells.TEMPLATE.junction_limits
-MIN_WIDTH, SPACING = LIMITS["nwell"]
-SPACES = {layer: space for layer, (_, space) in LIMITS.items()}
+MIN_WIDTH, SPACING, _ = LIMITS["nwell"]
+SPACES = {layer: space for layer, (_, space, _) in LIMITS.items()}
 GAPS = (round(SPACING - 40 * GRID, 3), round(SPACING - 10 * GRID, 3))
 
 
@@ -59,6 +59,34 @@ def test_gap_across_the_junction(tmp_path, catalogue_lef, layer, gap, fails):
         assert [(finding.layer, finding.value, finding.detail) for finding in found] == [
             (layer, pytest.approx(gap), f"gap of {gap:.3f} um across the junction, under the "
                                         f"{SPACES[layer]} um spacing")]
+    else:
+        assert verdict == "PASS"
+
+
+AREAS = {layer: area for layer, (_, _, area) in LIMITS.items() if area is not None}
+PIECE_HEIGHT = 0.5
+
+
+@pytest.mark.parametrize("layer, width, fails",
+                         [(layer, round(area / PIECE_HEIGHT - GRID, 3), True)
+                          for layer, area in AREAS.items()]
+                         + [(layer, round(area / PIECE_HEIGHT, 3), False)
+                            for layer, area in AREAS.items()])
+def test_small_piece_at_the_junction(tmp_path, catalogue_lef, layer, width, fails):
+    drawings = []
+    for name in cells.SINGLE:
+        drawing = cells.single(name)
+        drawing.remove(layer)
+        drawings.append(drawing)
+    low = cells.BANDS[layer][0]
+    drawings[1].box(layer, 0, low, width, low + PIECE_HEIGHT)
+    row = cells.build(tmp_path, catalogue_lef, [list(cells.SINGLE)], *drawings)
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.detail) for finding in found] == [
+            (layer, f"{width * PIECE_HEIGHT:.4f} um2 at the junction, under the "
+                    f"{AREAS[layer]} um2 area")]
     else:
         assert verdict == "PASS"
 

@@ -67,28 +67,40 @@ def rails(row):
 
 # WELLS AND IMPLANTS AT JUNCTIONS
 def layers(row):
-    found = []
     junctions = sorted(row.junctions(), key=lambda junction: junction[2])
     xs = [junction[2] for junction in junctions]
-    for name, (width, space) in row.template.junction_limits.items():
+
+    def at_junction(bbox):
+        for index in range(bisect.bisect_left(xs, bbox.left), bisect.bisect_right(xs, bbox.right)):
+            left, right, x, low, high = junctions[index]
+            if low <= bbox.top and bbox.bottom <= high:
+                return left, right
+        return None
+
+    found = []
+    for name, (width, space, area) in row.template.junction_limits.items():
         region = row.region(row.layer(name))
         checks = (("gap", space, region.space_check(round(space * 1000))),
                   ("width", width, region.width_check(round(width * 1000))))
         for kind, limit, pairs in checks:
             for pair in pairs.each():
-                bbox = pair.bbox()
-                for index in range(bisect.bisect_left(xs, bbox.left),
-                                   bisect.bisect_right(xs, bbox.right)):
-                    left, right, x, low, high = junctions[index]
-                    if bbox.top < low or bbox.bottom > high:
-                        continue
-                    distance = pair.distance()
-                    what = (f"gap of {um(distance)} um across the junction, under the {limit} um "
-                            f"spacing" if kind == "gap" else
-                            f"{um(distance)} um wide at the junction, under the {limit} um width")
-                    found.append(finding(row, RULE, bbox, name, what, distance / 1000,
-                                         placements=[left, right]))
-                    break
+                pair_cells = at_junction(pair.bbox())
+                if pair_cells is None:
+                    continue
+                distance = pair.distance()
+                what = (f"gap of {um(distance)} um across the junction, under the {limit} um "
+                        f"spacing" if kind == "gap" else
+                        f"{um(distance)} um wide at the junction, under the {limit} um width")
+                found.append(finding(row, RULE, pair.bbox(), name, what, distance / 1000,
+                                     placements=list(pair_cells)))
+        if area is None:
+            continue
+        for piece in region.with_area(0, round(area * 1e6), False).each():
+            piece_cells = at_junction(piece.bbox())
+            if piece_cells is not None:
+                found.append(finding(row, RULE, piece.bbox(), name,
+                                     f"{um2(piece.area())} um2 at the junction, under the "
+                                     f"{area} um2 area", placements=row.at(piece.bbox())))
     return found
 
 

@@ -19,7 +19,7 @@ make test
 
 | Rule | Fails when |
 |---|---|
-| abutment | a met1 rail is broken along an edge of a row or carries the other supply, an nwell, nsdm, psdm, lvtn or hvtp shape leaves a gap or a neck across a side-by-side junction under the layer's spacing or width, areaid.standardc does not cover a boundary, or a VDDL bar ends at a junction between two low-side cells |
+| abutment | a met1 rail is broken along an edge of a row or carries the other supply, an nwell, nsdm, psdm, lvtn or hvtp shape leaves a gap or a neck across a side-by-side junction under the layer's spacing or width, or an implant piece there under its smallest area, areaid.standardc does not cover a boundary, or a VDDL bar ends at a junction between two low-side cells |
 | grid | a vertex lies off the 0.005 um grid (read in the GDS's own database unit), a boundary is not whole sites at the origin, a cell is placed off the site grid, or an li1 pin edge is not at its fixed offset from its track, in whole nanometres |
 | wells | an n-well is tied through n-tap, contacts and metal to no supply or to more than one (the kit's body pins VPB and VNB count as none), or two separate n-wells lie closer than 1.27 um |
 | lef | the LEF cannot be read, its SIZE, ORIGIN, SITE, CLASS or SYMMETRY differ from the boundary and the rule file, a pin differs from the GDS pin shapes of its net, or li1, met1 or met2 lies under no pin and no obstruction |

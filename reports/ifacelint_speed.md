@@ -1,8 +1,8 @@
 # ifacelint speed
 
-We timed `python3 -m ifacelint check` on rows of 100, 1,000 and 10,000 abutted cells, and the kit's KLayout DRC deck on the row of 1,000, one after the other on the same machine in one run. The rows are generated with the fixed seed 20261220 and stand in pairs of about 100 cells a row. The lower row of a pair mixes sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1, tapvpwrvgnd_1 and fill_1 to fill_8) with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row leaves their width empty. Both rows of a pair take tap_dw in the same columns, which start each row and lie 30 sites (13.8 um) apart. tap_dw draws no hvtp, so a tap_dw one site off from the one across the shared VPWR rail would leave hvtp corners touching. A pair ends in a last column with fill cells after it where its count calls for them. The row files are in `build/speed/`.
+We timed `python3 -m ifacelint check` on rows of 100, 1,000 and 10,000 abutted cells, and the kit's KLayout DRC deck on the row of 1,000, one after the other on the same machine in one run. The rows are generated with the fixed seed 20261220 and stand in pairs of about 100 cells a row. The lower row of a pair mixes sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1, tapvpwrvgnd_1 and fill_1 to fill_8) with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row leaves their width empty. Both rows of a pair take tap_dw in the same columns, which start each row and lie 30 sites (13.8 um) apart. A pair ends in a last column with fill cells after it where its count calls for them. The row files are in `build/speed/`.
 
-This note was written by `python3 -m ifacelint.speed` at commit cc08015, with uncommitted changes to ifacelint/speed.py and tests/test_speed.py. The machine has 8 processors by `nproc`, which /proc/cpuinfo names Intel(R) Xeon(R) Processor @ 2.00GHz. The one-minute load average was 4.31 before the first run and 1.20 after the last.
+This note was written by `python3 -m ifacelint.speed` at commit d24d3d9, on a clean tree. The machine has 8 processors by `nproc`, which /proc/cpuinfo names Intel(R) Xeon(R) Processor @ 2.00GHz. The one-minute load average was 0.72 before the first run and 1.23 after the last.
 
 | Cells | Rows | Widest row (um) | Own cells | Own double-height cells |
 |---|---|---|---|---|
@@ -14,17 +14,17 @@ This note was written by `python3 -m ifacelint.speed` at commit cc08015, with un
 
 | Cells | Tool | Elapsed (s) | Peak (MB) | CPU (%) |
 |---|---|---|---|---|
-| 100 | `ifacelint check` | 3.87 | 136 | 99 |
-| 1,000 | `ifacelint check` | 6.11 | 136 | 98 |
-| 10,000 | `ifacelint check` | 47.46 | 213 | 99 |
-| 1,000 | sky130A.lydrc with FEOL | 109.67 | 423 | 102 |
+| 100 | `ifacelint check` | 4.73 | 136 | 95 |
+| 1,000 | `ifacelint check` | 6.23 | 136 | 98 |
+| 10,000 | `ifacelint check` | 55.50 | 213 | 99 |
+| 1,000 | sky130A.lydrc with FEOL | 122.79 | 427 | 101 |
 
-At 1,000 cells the deck took 17.9 times as long as ifacelint. Peak is the largest resident set in units of 10^6 bytes, and CPU is the time on all cores over the elapsed time.
+At 1,000 cells the deck took 19.7 times as long as ifacelint. Peak is the largest resident set in units of 10^6 bytes, and CPU is the time on all cores over the elapsed time.
 
 | ifacelint from (cells) | to (cells) | Time factor | Exponent |
 |---|---|---|---|
-| 100 | 1,000 | 1.58 | 0.20 |
-| 1,000 | 10,000 | 7.77 | 0.89 |
+| 100 | 1,000 | 1.32 | 0.12 |
+| 1,000 | 10,000 | 8.91 | 0.95 |
 
 The exponent is the slope of log time over log cells, so 1 would be linear growth. Each ifacelint time is the whole command, with the start of Python and the reads of the kit's GDS and of every LEF, so that fixed part weighs most in the smallest row.
 
@@ -57,7 +57,7 @@ Every row gave what we expected.
 
 ## DRC deck
 
-The deck is `$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A.lydrc`. It reads the layout named by `$input` through `source` and writes its markers as a report database to the file named by `$report`. Line 46 of its text sets FEOL to false and no command-line variable reaches it, so we ran a copy, `build/speed/sky130A.lydrc`, that differs on that line alone. BEOL is true and OFFGRID true as shipped, and the log shows the FEOL, BEOL and OFFGRID-ANGLES sections run. The deck runs in deep mode, on the hierarchy, and sets `threads(4)`. It got 102% of a core over its run. Its input is the layout that `ifacelint.row` builds, `Row.layout` with the top cell `ROW` and one instance of each cell's copy per placement, written to `build/speed/row_1000.gds`. We ran
+The deck is `$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A.lydrc`. It reads the layout named by `$input` through `source` and writes its markers as a report database to the file named by `$report`. Line 46 of its text sets FEOL to false and no command-line variable reaches it, so we ran a copy, `build/speed/sky130A.lydrc`, that differs on that line alone. BEOL is true and OFFGRID true as shipped, and the log shows the FEOL, BEOL and OFFGRID-ANGLES sections run. The deck runs in deep mode, on the hierarchy, and sets `threads(4)`. It got 101% of a core over its run. Its input is the layout that `ifacelint.row` builds, `Row.layout` with the top cell `ROW` and one instance of each cell's copy per placement, written to `build/speed/row_1000.gds`. We ran
 
 ```
 klayout -b -r build/speed/sky130A.lydrc -rd input=build/speed/row_1000.gds -rd report=build/speed/row_1000_drc.lyrdb
@@ -65,17 +65,18 @@ klayout -b -r build/speed/sky130A.lydrc -rd input=build/speed/row_1000.gds -rd r
 
 with each path given whole, since KLayout takes a relative report path from `build/speed/` and still exits with 0 where it cannot write the report.
 
-It gave 1 marker, which we list here and did not look into.
+It gave 2 markers, which we list here and did not look into.
 
 | Rule | Markers | Description |
 |---|---|---|
-| n/psdm.10a | 1 | n/psdm.10a : min. nsdm area : 0.265um² |
+| n/psdm.10b | 2 | n/psdm.10b : min. psdm area : 0.265um² |
 
-The marker lies as follows, with the placements whose footprint it touches.
+The markers lie as follows, with the placements whose footprint each touches.
 
 | Rule | Marker box (um) | Placements |
 |---|---|---|
-| n/psdm.10a | (178.940, -0.190) to (179.400, 0.190) | inv_lv_x1 at (174.340, 0.000), sky130_fd_sc_hd__tapvpwrvgnd_1 at (178.940, 0.000), tap_dw at (179.400, 0.000) |
+| n/psdm.10b | (55.200, 13.410) to (55.660, 13.790) | inv_lv_x1 at (50.600, 10.880), tap_dw at (55.200, 10.880), inv_lv_x1 at (55.660, 10.880), tap_dw at (55.200, 13.600) |
+| n/psdm.10b | (0.000, 13.410) to (0.460, 13.790) | tap_dw at (0.000, 10.880), inv_lv_x1 at (0.460, 10.880), tap_dw at (0.000, 13.600) |
 
 ## What was measured
 
