@@ -243,6 +243,16 @@ def _check_tech(path):
 
 
 # CELL LEF PASS
+def _close(frame, ended, required, where):
+    """END of a MACRO or PIN block, which must name the block and follow its required statements."""
+    block, name = frame["block"], frame["name"]
+    if ended != name:
+        raise LefError(f"{where}: END {ended} closes {block} {name}")
+    for statement in required:
+        if statement not in frame["seen"]:
+            raise LefError(f"{where}: {block} {name} has no {statement}")
+
+
 def _check_cells(path, tech):
     """Macros of a cell LEF with their pins in LEF order, and the warnings odb may give for it."""
     macros, expected = {}, set()
@@ -300,11 +310,7 @@ def _check_cells(path, tech):
                 frames.append({"block": "OBS", "name": None, "seen": {}})
                 layer = None
             elif keyword == "END":
-                if match[1] != name:
-                    raise LefError(f"{where}: END {match[1]} closes MACRO {name}")
-                for required in ("CLASS", "SIZE"):
-                    if required not in seen:
-                        raise LefError(f"{where}: MACRO {name} has no {required}")
+                _close(frame, match[1], ("CLASS", "SIZE"), where)
                 macro["class"] = seen["CLASS"][1]
                 frames.pop()
 
@@ -315,11 +321,7 @@ def _check_cells(path, tech):
                 frames.append({"block": "PORT", "name": None, "seen": {}})
                 layer = None
             elif keyword == "END":
-                if match[1] != name:
-                    raise LefError(f"{where}: END {match[1]} closes PIN {name}")
-                for required in ("DIRECTION", "USE", "PORT"):
-                    if required not in seen:
-                        raise LefError(f"{where}: PIN {name} has no {required}")
+                _close(frame, match[1], ("DIRECTION", "USE", "PORT"), where)
                 frames.pop()
 
         # PORT AND OBS

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from characterise import compare
 from ifacelint import row as rows
 from ifacelint import template as rules
 from ifacelint.rules import RULES
@@ -31,10 +32,12 @@ DRC_SIZE = 1000
 CELLS_PER_ROW = 100
 
 # CELL MIX
-# Weights of a random pick. tap_dw is never picked, it stands in the tap columns.
+# Weights of a random pick. tap_dw is never picked, it stands in the tap columns. The kit's
+# tapvpwrvgnd_1 is left out: tap_dw is the tap of these rows, and a kit tap between two of
+# our cells leaves implant strips under their area (plan:kit_tap_strips).
 KIT = rows.KIT + "__"
 KIT_MIX = {KIT + name: weight for name, weight in (
-    ("inv_1", 4), ("nand2_1", 4), ("mux2_1", 2), ("dfxtp_1", 2), ("fa_1", 1), ("tapvpwrvgnd_1", 1),
+    ("inv_1", 4), ("nand2_1", 4), ("mux2_1", 2), ("dfxtp_1", 2), ("fa_1", 1),
     ("fill_1", 1), ("fill_2", 1), ("fill_4", 1), ("fill_8", 1))}
 FILLS = [KIT + name for name in ("fill_1", "fill_2", "fill_4", "fill_8")]
 OWN_MIX = {"inv_lv_x1": 2, "isolo_x1": 1, "lsup_x1": 1}
@@ -457,16 +460,7 @@ def listed(names):
 
 
 def git_state():
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SpeedError(f"git {' '.join(arguments)}: {done.stderr.strip()}")
-        return done.stdout
-
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = [line[3:].split(" -> ")[-1].strip('"')
-               for line in git("status", "--porcelain", "--untracked-files=all").splitlines()]
-    changed = [path for path in changed if (ROOT / path).resolve() != REPORT.resolve()]
+    commit, changed = compare.git_state(REPORT)
     if not changed:
         return commit, "on a clean tree"
     return commit, f"with uncommitted changes to {listed(changed)}"
@@ -487,9 +481,11 @@ def write_report(path, c):
         "and the kit's KLayout DRC deck on the row of 1,000, one after the other on the same "
         f"machine in one run. The rows are generated with the fixed seed {c['seed']} and stand "
         f"in pairs of about {CELLS_PER_ROW} cells a row. The lower row of a pair mixes "
-        "sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1, tapvpwrvgnd_1 and fill_1 "
-        "to fill_8) with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row "
-        "leaves their width empty. Both rows of a pair take tap_dw in the same columns, which "
+        "sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1 and fill_1 to fill_8) "
+        "with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row leaves their "
+        "width empty. The kit's tapvpwrvgnd_1 is left out, because a kit tap between two of our "
+        "cells leaves nsdm and psdm pieces under their area, a miss that signoff/pending lists "
+        "as plan:kit_tap_strips. Both rows of a pair take tap_dw in the same columns, which "
         f"start each row and lie {TAP_PITCH} sites ({TAP_PITCH * 0.46:.1f} um) apart. "
         "A pair ends in a last column with fill cells after it "
         "where its count calls for them. The row files are in `build/speed/`.",
@@ -642,7 +638,7 @@ def main(argv=None):
             "load": (load_before, load_after), "rows": facts, "checks": checks,
             "verdicts": verdicts, "failures": failures, "deck": deck,
         })
-    except (SpeedError, rows.RowError, rules.TemplateError) as error:
+    except (SpeedError, compare.CompareError, rows.RowError, rules.TemplateError) as error:
         print(f"ifacelint.speed: {error}", file=sys.stderr)
         return 1
     print(f"wrote {relative(REPORT)}")
