@@ -1,6 +1,6 @@
 # ifacelint on sky130_fd_sc_hd rows
 
-We ran `python3 -m ifacelint check tests/cases/ifacelint/kit.toml` at commit 999c8a0. The row file holds inv_1, nand2_1, dfxtp_1, fa_1, mux2_1 and lpflow_lsbuf_lh_isowell_tap_1 between tapvpwrvgnd_1 cells, in an N row and a flipped FS row above it (19 placements). The kit's cells are not required to meet our template, so every finding below is listed and none fails the run.
+We ran `python3 -m ifacelint check tests/cases/ifacelint/kit.toml` at commit 989361b. The row file holds inv_1, nand2_1, dfxtp_1, fa_1, mux2_1 and lpflow_lsbuf_lh_isowell_tap_1 between tapvpwrvgnd_1 cells, in an N row and a flipped FS row above it (19 placements). The kit's cells are not required to meet our template, so every finding below is listed and none fails the run.
 
 ## Findings
 

@@ -1,30 +1,30 @@
 # ifacelint speed
 
-We timed `python3 -m ifacelint check` on rows of 100, 1,000 and 10,000 abutted cells, and the kit's KLayout DRC deck on the row of 1,000, one after the other on the same machine in one run. The rows are generated with the fixed seed 20261220 and stand in pairs of about 100 cells a row. The lower row of a pair mixes sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1, tapvpwrvgnd_1 and fill_1 to fill_8) with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row leaves their width empty. Both rows of a pair take tap_dw in the same columns, which start each row and lie 30 sites (13.8 um) apart. A pair ends in a last column with fill cells after it where its count calls for them. The row files are in `build/speed/`.
+We timed `python3 -m ifacelint check` on rows of 100, 1,000 and 10,000 abutted cells, and the kit's KLayout DRC deck on the row of 1,000, one after the other on the same machine in one run. The rows are generated with the fixed seed 20261220 and stand in pairs of about 100 cells a row. The lower row of a pair mixes sky130_fd_sc_hd cells (inv_1, nand2_1, mux2_1, dfxtp_1, fa_1 and fill_1 to fill_8) with our double-height inv_lv_x1, isolo_x1 and lsup_x1, and the upper row leaves their width empty. The kit's tapvpwrvgnd_1 is left out, because a kit tap between two of our cells leaves nsdm and psdm pieces under their area, a miss that signoff/pending lists as plan:kit_tap_strips. Both rows of a pair take tap_dw in the same columns, which start each row and lie 30 sites (13.8 um) apart. A pair ends in a last column with fill cells after it where its count calls for them. The row files are in `build/speed/`.
 
-This note was written by `python3 -m ifacelint.speed` at commit d24d3d9, on a clean tree. The machine has 8 processors by `nproc`, which /proc/cpuinfo names Intel(R) Xeon(R) Processor @ 2.00GHz. The one-minute load average was 0.72 before the first run and 1.23 after the last.
+This note was written by `python3 -m ifacelint.speed` at commit 989361b, on a clean tree. The machine has 8 processors by `nproc`, which /proc/cpuinfo names Intel(R) Xeon(R) Processor @ 2.00GHz. The one-minute load average was 0.55 before the first run and 1.05 after the last.
 
 | Cells | Rows | Widest row (um) | Own cells | Own double-height cells |
 |---|---|---|---|---|
-| 100 | 2 | 101.20 | 23 | 7 |
-| 1,000 | 10 | 220.80 | 225 | 69 |
-| 10,000 | 100 | 234.60 | 2,115 | 591 |
+| 100 | 2 | 110.86 | 27 | 9 |
+| 1,000 | 10 | 221.26 | 219 | 61 |
+| 10,000 | 100 | 236.90 | 2,178 | 606 |
 
 ## Results
 
 | Cells | Tool | Elapsed (s) | Peak (MB) | CPU (%) |
 |---|---|---|---|---|
-| 100 | `ifacelint check` | 4.73 | 136 | 95 |
-| 1,000 | `ifacelint check` | 6.23 | 136 | 98 |
-| 10,000 | `ifacelint check` | 55.50 | 213 | 99 |
-| 1,000 | sky130A.lydrc with FEOL | 122.79 | 427 | 101 |
+| 100 | `ifacelint check` | 3.65 | 135 | 99 |
+| 1,000 | `ifacelint check` | 5.06 | 137 | 99 |
+| 10,000 | `ifacelint check` | 42.86 | 213 | 99 |
+| 1,000 | sky130A.lydrc with FEOL | 125.04 | 428 | 101 |
 
-At 1,000 cells the deck took 19.7 times as long as ifacelint. Peak is the largest resident set in units of 10^6 bytes, and CPU is the time on all cores over the elapsed time.
+At 1,000 cells the deck took 24.7 times as long as ifacelint. Peak is the largest resident set in units of 10^6 bytes, and CPU is the time on all cores over the elapsed time.
 
 | ifacelint from (cells) | to (cells) | Time factor | Exponent |
 |---|---|---|---|
-| 100 | 1,000 | 1.32 | 0.12 |
-| 1,000 | 10,000 | 8.91 | 0.95 |
+| 100 | 1,000 | 1.39 | 0.14 |
+| 1,000 | 10,000 | 8.47 | 0.93 |
 
 The exponent is the slope of log time over log cells, so 1 would be linear growth. Each ifacelint time is the whole command, with the start of Python and the reads of the kit's GDS and of every LEF, so that fixed part weighs most in the smallest row.
 
@@ -37,19 +37,19 @@ build/speed/row_100.toml: 100 cells, 2 rows
 abutment PASS: 0 on own cells, 0 on kit cells
 grid PASS: 0 on own cells, 60 on kit cells
 wells PASS: 0 on own cells, 0 on kit cells
-lef PASS: 0 on own cells, 65 on kit cells
+lef PASS: 0 on own cells, 64 on kit cells
 IFACELINT PASS
 build/speed/row_1000.toml: 1000 cells, 10 rows
 abutment PASS: 0 on own cells, 0 on kit cells
 grid PASS: 0 on own cells, 60 on kit cells
 wells PASS: 0 on own cells, 0 on kit cells
-lef PASS: 0 on own cells, 69 on kit cells
+lef PASS: 0 on own cells, 64 on kit cells
 IFACELINT PASS
 build/speed/row_10000.toml: 10000 cells, 100 rows
 abutment PASS: 0 on own cells, 0 on kit cells
 grid PASS: 0 on own cells, 60 on kit cells
 wells PASS: 0 on own cells, 0 on kit cells
-lef PASS: 0 on own cells, 69 on kit cells
+lef PASS: 0 on own cells, 64 on kit cells
 IFACELINT PASS
 ```
 
@@ -65,18 +65,7 @@ klayout -b -r build/speed/sky130A.lydrc -rd input=build/speed/row_1000.gds -rd r
 
 with each path given whole, since KLayout takes a relative report path from `build/speed/` and still exits with 0 where it cannot write the report.
 
-It gave 2 markers, which we list here and did not look into.
-
-| Rule | Markers | Description |
-|---|---|---|
-| n/psdm.10b | 2 | n/psdm.10b : min. psdm area : 0.265um² |
-
-The markers lie as follows, with the placements whose footprint each touches.
-
-| Rule | Marker box (um) | Placements |
-|---|---|---|
-| n/psdm.10b | (55.200, 13.410) to (55.660, 13.790) | inv_lv_x1 at (50.600, 10.880), tap_dw at (55.200, 10.880), inv_lv_x1 at (55.660, 10.880), tap_dw at (55.200, 13.600) |
-| n/psdm.10b | (0.000, 13.410) to (0.460, 13.790) | tap_dw at (0.000, 10.880), inv_lv_x1 at (0.460, 10.880), tap_dw at (0.000, 13.600) |
+It gave no marker.
 
 ## What was measured
 
