@@ -1,20 +1,23 @@
 # Budget
 
-The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone with a copy of shared/ beside it. The first run had the whole machine (8 cores) at commit 9b77809, the second ran under `taskset -c 0,1` at commit 2af5354, which differs from it only in `doc/`.
+The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone of commit 8960597 with a copy of shared/ beside it. The first run had the whole machine (8 cores), the second ran under `taskset -c 0,1`.
 
 ## Steps
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---|---|
-| install | `pip install -e .` (packages already in pip's reach) | 6 | 7 |
+| install | `pip install -e .` (packages already in pip's reach) | 10 | 11 |
 | build | `python3 -m cellgen` for tap_dw, inv_lv_x1, lsup_x1 and isolo_x1 | 0 | 0 |
-| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 89 | 184 |
-| original | `python3 -m ifacelint original`, cells with no device against the kit | 0 | 1 |
-| pytest | 391 tests, ngspice runs included | 54 | 57 |
-| signoff run | whole, `signoff/cells.toml` | 31 | 65 |
-| total | `.ci/run` | 180 | 314 |
+| check | `python3 -m ifacelint check` on the example row | 3 | 3 |
+| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 169 | 274 |
+| original | `python3 -m ifacelint original`, cells with no device against the kit | 1 | 1 |
+| pytest | 696 tests, ngspice runs and 147 rows of the ifacelint acceptance included | 117 | 119 |
+| signoff run | whole, `signoff/cells.toml`, with its three faults | 46 | 94 |
+| total | `.ci/run` | 347 | 503 |
 
 The install step was measured on a machine whose pip already held the packages. On a new machine the download of ortools, z3-solver and klayout comes on top, and has not been timed here.
+
+The characterisation step took 169 s on 8 cores against 89 s at commit 9b77809, with the same characteriser and the same transient counts. Run alone on a free core of this machine, the isolo_x1 session at ss took 164.5 s for its 219 transients and the lsup_x1 session at ss 86.3 s for 116, against 119.6 s and 71.5 s in the table below, so this machine runs ngspice about 1.2 to 1.4 times slower than the one of the earlier runs.
 
 ## Characterisation
 
@@ -35,23 +38,28 @@ The architecture's cell table holds eight cells with signal pins, 20 tables of 4
 
 ## signoff run by check
 
-signoff runs its checks side by side, so these times overlap and do not add up to the total.
+signoff runs its checks side by side, so these times overlap and do not add up to the total. The figures are those of the runs at commit 8960597.
 
 | Check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| drc | 6 | 5 |
-| abutment | 11 | 10 |
-| lvs | 2 | 3 |
-| pex | 2 | 3 |
-| lef | 2 | 3 |
-| original | 1 | 1 |
-| liberty | 2 | 2 |
-| logic | 5 | 12 |
-| arcs | 7 | 15 |
-| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 30 | 63 |
-| lock, rebuilt | 1 | 1 |
+| drc | 8 | 8 |
+| abutment | 13 | 15 |
+| lvs | 2 | 4 |
+| pex | 2 | 4 |
+| lef | 3 | 3 |
+| original | 2 | 2 |
+| liberty | 3 | 2 |
+| logic | 6 | 13 |
+| arcs | 10 | 20 |
+| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 37 | 80 |
+| faults (three layout faults of inv_lv_x1, each `make views lef CELLS=inv_lv_x1` and `ifacelint check`) | 7 | 13 |
+| lock, rebuilt | 2 | 1 |
 
 routed did not run, because the block is not built yet. Its row stands on `signoff/pending`, as does the area goal of lsup_x1, which goals checked and failed.
+
+## ifacelint on a large row
+
+The plan's goal is an `ifacelint check` of a 1,000-cell row that is faster than the kit's KLayout DRC deck on the same row. In `reports/ifacelint_speed.md` (commit 989361b, one run each) ifacelint took 5.1 s and the deck with its front-end rules 125.0 s, and ifacelint took 42.9 s on 10,000 cells. This benchmark does not run in CI.
 
 ## Estimates still open
 
@@ -63,3 +71,4 @@ routed did not run, because the block is not built yet. Its row stands on `signo
 | lsup_x1 comparison report | 119 s on 4 workers | `python3 -m characterise.lsup_compare --jobs 4` at commit 703b537, with two kit bisections and the lsup bench, run when the report is renewed and not part of CI |
 | isolo_x1 comparison report | 4 s | `python3 -m characterise.isolo_compare` at commit b77c283, both cells extracted and one bench each with at most 3 ngspice runs at a time, run when the report is renewed and not part of CI |
 | lsup_x1 circuit study | 69 s on 4 workers | `python3 -m characterise.lsup_study --jobs 4` at commit eaae9a2, 36 sizing runs and every bench of three candidates at tt and ss, run when the study is renewed and not part of CI |
+| ifacelint speed benchmark | about 4 min | `python3 -m ifacelint.speed` at commit 989361b, three `ifacelint check` runs and the kit's deck on 1,000 cells, run when the report is renewed and not part of CI |
