@@ -26,9 +26,9 @@ def rail_edges(row, placement):
 
 def rails(row):
     template = row.template
-    met1 = row.layer(template["rails"]["layer"])
+    layer = template["rails"]["layer"]
     half = round(template["rails"]["width"] * 1000) // 2
-    metal = row.region(met1)
+    metal = row.region(row.layer(layer))
     nets = rail_nets(row)
     found = []
 
@@ -40,7 +40,7 @@ def rails(row):
             spans.setdefault(y, db.Region()).insert(db.Box(box.left, y - half, box.right, y + half))
     for y, band in sorted(spans.items()):
         for gap in (band.merged() - metal).each():
-            found.append(finding(row, RULE, gap.bbox(), "met1",
+            found.append(finding(row, RULE, gap.bbox(), layer,
                                  f"{nets[y // row.row_height % 2]} rail broken over "
                                  f"{um(gap.bbox().width())} um"))
 
@@ -54,12 +54,12 @@ def rails(row):
             line = inverse * db.Box(box.left, y - 1, box.right, y + 1)
             key = (placement.cell, line.to_s())
             if key not in carried:
-                carried[key] = common.names_over(row, master, template["rails"]["layer"], line)
+                carried[key] = common.names_over(row, master, layer, line)
             names = carried[key]
             expected = nets[y // row.row_height % 2]
             if expected not in names:
-                on_rail = " and ".join(sorted(names)) or "no named met1"
-                found.append(finding(row, RULE, db.Point(box.center().x, y), "met1",
+                on_rail = " and ".join(sorted(names)) or f"no named {layer}"
+                found.append(finding(row, RULE, db.Point(box.center().x, y), layer,
                                      f"rail carries {on_rail} where the row has {expected}",
                                      placements=[placement]))
     return found
