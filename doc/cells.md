@@ -11,7 +11,7 @@ tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site w
 | VPWR | met1 | inout | power |
 | VGND | met1 | inout | ground |
 
-Like every sky130_fd_sc_hd cell, tap_dw carries hvtp from y = 1.25 to 2.72 um across its whole width. Without it a tap_dw left a hole in the kit cells' hvtp, and two tap_dw one site apart in rows that share VPWR (as a checkerboard of taps places them) made the kit cells' hvtp meet corner to corner. `ifacelint check` found this at the side-by-side junctions, and the kit's KLayout deck with its front-end rules gave two hvtp.1 errors on that row before the change and none after (`tests/test_rows.py::test_taps_in_a_checkerboard_among_kit_cells` holds the row). The kit's tap also carries nsdm about its VGND edge and psdm about its VPWR edge. tap_dw does not, because beside the frame of a low-side cell, which has neither, those strips are pieces of 0.175 um2, under the 0.265 um2 of nsd.10a and psd.10b.
+Like every sky130_fd_sc_hd cell, tap_dw carries hvtp from y = 1.25 to 2.72 um across its whole width. Without it a tap_dw left a hole in the kit cells' hvtp, and two tap_dw one site apart in rows that share VPWR (as a checkerboard of taps places them) made the kit cells' hvtp meet corner to corner. `ifacelint check` found this at the side-by-side junctions. The row that `ifacelint.row` builds, written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes, gave two hvtp.1 errors with tap_dw as it was at commit cc08015 and none at commit 0249c0a (`tests/test_rows.py::test_taps_in_a_checkerboard_among_kit_cells` holds the row). The kit's tap also carries nsdm about its VGND edge and psdm about its VPWR edge. tap_dw does not, because beside the frame of a low-side cell, which has neither, those strips are pieces of 0.175 um2, under the 0.265 um2 of nsd.10a and psd.10b.
 
 signoff's original check leaves out cells that hold no device, so it does not judge tap_dw. `python3 -m ifacelint original signoff/cells.toml` compares every such cell with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset, and fails the cell if all five layers are equal.
 
