@@ -19,7 +19,7 @@ abutment and wells found nothing in these rows. A grid or lef finding is given o
 
 ## Classes
 
-Each class is a real departure of the kit's cells from our template. `tests/test_kit_rows.py` reads the layout at every finding of the kit row and fails when a finding falls in none of these classes, so a new kind of finding has to be classified before CI passes again.
+Each class is a real departure of the kit's cells from our template. `tests/test_kit_rows.py` runs the kit rows in CI and fails when a finding falls in none of these classes, so a new kind of finding has to be classified before CI passes again. For each pin finding of the lef rule it compares, at the finding's place, the LEF pin with the GDS pin shapes and with the drawn metal that they touch. Grid findings are classified by their rule, layer and measured offset, and symmetry findings by their text.
 
 - **grid, pin edges.** The kit marks each signal pin with 0.17 um squares on li1 pin purpose (67/16) centred on its labels. Their edges lie 5 to 215 nm from the offsets that our template fixes about the li1 tracks (inv_1 pin A from x = 0.360 to 0.530 um, 215 nm off). Our pins are whole li1 strips on a track.
 - **lef, pin marking.** The LEF pin holds every drawn shape of its net on that layer, and the GDS pin purpose holds only the squares at the labels. For each of these findings the LEF pin covers the GDS pin shapes and equals the drawn metal that they touch. Our template makes the GDS pin shapes equal to the LEF pin.
