@@ -16,20 +16,27 @@ def instances(count):
     return f" (and {count - 1} more {'instance' if count == 2 else 'instances'})"
 
 
-def labelled(row, master, metal):
-    """Drawn polygons of one metal with the names of the texts on its label and pin layers."""
-    key = ("labelled", metal)
+def texts(row, master, metal):
+    """Texts on the label and pin layers of one metal, in the cell's coordinates."""
+    template = row.template
+    found = []
+    for suffix in ("_label", "_pin"):
+        if metal + suffix in template["layers"]:
+            found += master.texts(template.layer(metal + suffix))
+    return found
+
+
+def labelled(row, master, metal, purpose=""):
+    """Polygons of one metal's drawn layer, or of its pin layer with purpose "_pin", each with
+    the names of the metal's texts on it."""
+    key = ("labelled", metal + purpose)
     if key not in master.regions:
-        template = row.template
-        polygons = list(master.region(template.layer(metal)).each())
+        polygons = list(master.region(row.template.layer(metal + purpose)).each())
         names = [set() for _ in polygons]
-        for suffix in ("_label", "_pin"):
-            if metal + suffix not in template["layers"]:
-                continue
-            for text, point in master.texts(template.layer(metal + suffix)):
-                for index, polygon in enumerate(polygons):
-                    if polygon.inside(point):
-                        names[index].add(text)
+        for text, point in texts(row, master, metal):
+            for index, polygon in enumerate(polygons):
+                if polygon.inside(point):
+                    names[index].add(text)
         master.regions[key] = list(zip(polygons, names))
     return master.regions[key]
 

@@ -94,14 +94,9 @@ def pins(row, placement, count):
     y_origin, y_pitch = nm(tracks["met1_y_offset"]), nm(tracks["met1_y_pitch"])
     supplies = master.supplies
 
-    pin_layer = template.layer(f"{layer}_pin")
-    shapes = list(master.region(pin_layer).each())
-    texts = []
-    for suffix in ("_label", "_pin"):
-        texts += master.texts(template.layer(layer + suffix))
     found = []
-    for polygon in shapes:
-        names = sorted({text for text, point in texts if polygon.inside(point)} - supplies)
+    for polygon, labels in common.labelled(row, master, layer, "_pin"):
+        names = sorted(labels - supplies)
         if not names:
             continue
         name = "/".join(names)

@@ -47,16 +47,11 @@ def header(row, placement, count):
 # PINS
 def gds_pins(row, master, metal):
     """GDS pin shapes of one metal by net: pin-purpose polygons with the net's text on them."""
-    template = row.template
-    shapes = list(master.region(layer_of(template, metal, "_pin")).each())
-    texts = master.texts(layer_of(template, metal, "_pin"))
-    if metal + "_label" in template["layers"]:
-        texts += master.texts(template.layer(metal + "_label"))
+    layer_of(row.template, metal, "_pin")
     pins = {}
-    for polygon in shapes:
-        for text, point in texts:
-            if polygon.inside(point):
-                pins.setdefault(text, db.Region()).insert(polygon)
+    for polygon, names in common.labelled(row, master, metal, "_pin"):
+        for name in names:
+            pins.setdefault(name, db.Region()).insert(polygon)
     return {net: shapes.merged() for net, shapes in pins.items()}
 
 

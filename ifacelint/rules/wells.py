@@ -2,6 +2,7 @@ import klayout.db as db
 import networkx as nx
 
 from ifacelint.findings import RuleError, finding, um
+from ifacelint.rules import common
 
 RULE = "wells"
 VDDL, VPWR = "VDDL", "VPWR"
@@ -32,20 +33,16 @@ class Index:
 
 def supply_texts(row):
     """Supply names on each metal, placed: LEF POWER and GROUND pins of the cell they sit in."""
-    template = row.template
-    bodies = set(template["nwell"]["body_pins"])
+    bodies = set(row.template["nwell"]["body_pins"])
     found = []
     for placement in row.placements:
         master = row.masters[placement.cell]
         supplies = master.supplies - bodies
         trans = row.trans(placement)
         for metal, _ in STACK:
-            for suffix in ("_label", "_pin"):
-                if metal + suffix not in template["layers"]:
-                    continue
-                for text, point in master.texts(template.layer(metal + suffix)):
-                    if text in supplies:
-                        found.append((metal, text, trans * point))
+            for text, point in common.texts(row, master, metal):
+                if text in supplies:
+                    found.append((metal, text, trans * point))
     return found
 
 
