@@ -1,3 +1,4 @@
+import bisect
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -267,6 +268,27 @@ class Row:
                 low, high = max(box.bottom, other.bottom), min(box.top, other.top)
                 if high > low:
                     found.append((left, right, box.right, low, high))
+        return found
+
+    def stacked_junctions(self):
+        """Junctions above and below: lower and upper placement, y and the shared x span, in nm.
+        Footprints that meet only at a corner share no span and make no junction."""
+        boxes = [(self.box(placement), placement) for placement in self.placements]
+        by_bottom = {}
+        for box, placement in sorted(boxes, key=lambda entry: entry[0].left):
+            by_bottom.setdefault(box.bottom, []).append((box.left, box.right, placement))
+        rights = {y: [right for _, right, _ in above] for y, above in by_bottom.items()}
+
+        # Cells that share a bottom share a row, where build() lets none overlap, so that in
+        # order of left edge their right edges rise too and can be bisected.
+        found = []
+        for box, lower in boxes:
+            above = by_bottom.get(box.top, [])
+            first = bisect.bisect_right(rights.get(box.top, []), box.left)
+            for left, right, upper in above[first:]:
+                if left >= box.right:
+                    break
+                found.append((lower, upper, box.top, max(left, box.left), min(right, box.right)))
         return found
 
     def at(self, box):

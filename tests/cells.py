@@ -214,19 +214,25 @@ def library(folder, lef, *drawings):
     return {"name": "synthetic", "own": True, "gds": str(folder / "{cell}.gds"), "lef": str(lef)}
 
 
+def split(gap):
+    """A gap in two parts, the first half rounded down to the grid and the second the rest."""
+    step = round(GRID * 1000)
+    first = round(gap * 1000) // 2 // step * step / 1000
+    return first, snap(gap - first)
+
+
 def gapped(folder, lef, layer, gaps):
     """Single-height cells in a row whose layer leaves the given gaps at the junctions in turn.
 
     The cell on the left of a junction takes half of its gap, rounded down to the grid, and the
     cell on the right the rest.
     """
-    step = round(GRID * 1000)
     outer = -OVERHANG if layer == "nwell" else 0.0
     lefts, rights = [outer], []
     for gap in gaps:
-        left = round(gap * 1000) // 2 // step * step / 1000
-        rights.append(left)
-        lefts.append(snap(gap - left))
+        first, second = split(gap)
+        rights.append(first)
+        lefts.append(second)
     rights.append(outer)
 
     drawings = []
@@ -236,6 +242,13 @@ def gapped(folder, lef, layer, gaps):
         drawing.band(layer, left, right)
         drawings.append(drawing)
     return build(folder, lef, [[drawing.name for drawing in drawings]], *drawings)
+
+
+def stacked(folder, lef, lower, upper, orient="N", offset=0):
+    """Double-height drawings, lower in row 0 and upper in row 2 above it, the upper one moved
+    right by offset sites."""
+    top = ([offset] if offset else []) + [f"{upper.name} {orient}"]
+    return build(folder, lef, [[lower.name], [round(lower.width / SITE_WIDTH)], top], lower, upper)
 
 
 def build(folder, lef, spec, *drawings):

@@ -119,6 +119,118 @@ def test_closest_gap_comes_first(tmp_path, catalogue_lef, gaps):
                                                     f"closest {min(gaps):.3f} um")
 
 
+# WELLS AND IMPLANTS ABOVE AND BELOW
+def labels(row):
+    return tuple(placement.label for placement in row.placements)
+
+
+@pytest.mark.parametrize("layer, gap, fails", [(layer, round(SPACES[layer] - GRID, 3), True)
+                                               for layer in ("lvtn", "hvtp")]
+                         + [(layer, SPACES[layer], False) for layer in ("lvtn", "hvtp")])
+def test_gap_across_a_stacked_junction(tmp_path, catalogue_lef, layer, gap, fails):
+    first, second = cells.split(gap)
+    lower, upper = cells.low("low_a"), cells.low("low_b")
+    lower.band(layer, 0, 0, 4.0, cells.DOUBLE_HEIGHT - first)
+    upper.band(layer, 0, 0, second, 1.5)
+    row = cells.stacked(tmp_path, catalogue_lef, lower, upper)
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.value, finding.detail, finding.cells)
+                for finding in found] == [
+            (layer, pytest.approx(gap), f"gap of {gap:.3f} um across the junction, under the "
+                                        f"{SPACES[layer]} um spacing", labels(row))]
+    else:
+        assert verdict == "PASS"
+
+
+# Bottom and top margins of the lvtn pieces on the left and right of each cell. Stacked with
+# the upper cell in FS, both orders give the same gaps, as each is the other's mirror image.
+MARGINS = {"low_a": ((0.03, 0.10), (0.09, 0.14)), "low_b": ((0.02, 0.08), (0.12, 0.05))}
+PIECES = ((0, 2.0), (2.6, cells.WIDTH))
+
+
+def margined(name):
+    drawing = cells.low(name)
+    for (left, right), (bottom, top) in zip(PIECES, MARGINS[name]):
+        drawing.box("lvtn", left, bottom, right, cells.DOUBLE_HEIGHT - top)
+    return drawing
+
+
+@pytest.mark.parametrize("lower, upper", [("low_a", "low_b"), ("low_b", "low_a")])
+@pytest.mark.parametrize("orient", ["N", "FS"])
+def test_stacked_gaps_by_order_and_orientation(tmp_path, catalogue_lef, lower, upper, orient):
+    row = cells.stacked(tmp_path, catalogue_lef, margined(lower), margined(upper), orient)
+    facing = 0 if orient == "N" else 1
+    gaps = sorted(round(below[1] + above[facing], 3)
+                  for below, above in zip(MARGINS[lower], MARGINS[upper]))
+    assert gaps[0] < gaps[1]
+
+    verdict, found, error = judge(row, RULE)
+    assert verdict == "FAIL"
+    assert [(finding.value, finding.detail, finding.cells) for finding in found] == [
+        (pytest.approx(gap), f"gap of {gap:.3f} um across the junction, under the "
+                             f"{SPACES['lvtn']} um spacing", labels(row)) for gap in gaps]
+    assert summary(RULE, verdict, found, error) == (f"{RULE} FAIL: 2 on own cells, 0 on kit cells, "
+                                                    f"closest {gaps[0]:.3f} um")
+
+
+@pytest.mark.parametrize("width, fails", [(round(AREAS["lvtn"] / PIECE_HEIGHT - GRID, 3), True),
+                                          (round(AREAS["lvtn"] / PIECE_HEIGHT, 3), False)])
+def test_small_piece_at_a_stacked_junction(tmp_path, catalogue_lef, width, fails):
+    upper = cells.low("low_b")
+    upper.box("lvtn", 1.0, 0, 1.0 + width, PIECE_HEIGHT)
+    row = cells.stacked(tmp_path, catalogue_lef, cells.low("low_a"), upper)
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.detail, finding.cells) for finding in found] == [
+            ("lvtn", f"{width * PIECE_HEIGHT:.4f} um2 at the junction, under the "
+                     f"{AREAS['lvtn']} um2 area", labels(row))]
+    else:
+        assert verdict == "PASS"
+
+
+@pytest.mark.parametrize("neck, fails", [(round(LIMITS["hvtp"][0] - GRID, 3), True),
+                                         (LIMITS["hvtp"][0], False)])
+def test_hvtp_neck_across_a_stacked_junction(tmp_path, catalogue_lef, neck, fails):
+    lower, upper = cells.low("low_a"), cells.low("low_b")
+    top = cells.DOUBLE_HEIGHT
+    lower.band("hvtp", 0, 0, top - 2.0, top - 1.0)
+    lower.box("hvtp", 2.0, top - 1.0, 2.0 + neck, top)
+    upper.box("hvtp", 2.0, 0, 2.0 + neck, 1.0)
+    upper.band("hvtp", 0, 0, 1.0, 2.0)
+    row = cells.stacked(tmp_path, catalogue_lef, lower, upper)
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.value, finding.detail, finding.cells)
+                for finding in found] == [
+            ("hvtp", pytest.approx(neck), f"{neck:.3f} um wide at the junction, under the "
+                                          f"{LIMITS['hvtp'][0]} um width", labels(row))]
+    else:
+        assert verdict == "PASS"
+
+
+@pytest.mark.parametrize("offset, fails", [(10, False), (9, True)], ids=["corner", "one site"])
+def test_corner_touch_is_no_junction(tmp_path, catalogue_lef, offset, fails):
+    """The bands end 0.1 um short of the shared edge on either side, so that at a corner they
+    leave a gap of 0.2 um over a single point."""
+    lower, upper = cells.low("low_a"), cells.low("low_b")
+    lower.band("lvtn", 0, 0, 4.0, cells.DOUBLE_HEIGHT - 0.1)
+    upper.band("lvtn", 0, 0, 0.1, 1.5)
+    row = cells.stacked(tmp_path, catalogue_lef, lower, upper, offset=offset)
+    verdict, found = cells.findings(row, RULE)
+    assert bool(row.stacked_junctions()) == fails
+    assert not row.junctions()
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.value, finding.cells) for finding in found] == [
+            (pytest.approx(0.2), labels(row))]
+    else:
+        assert verdict == "PASS"
+
+
 # BOUNDARY LAYER
 @pytest.mark.parametrize("short, fails", [(GRID, True), (0, False)])
 def test_boundary_layer_short_of_the_edge(tmp_path, catalogue_lef, short, fails):

@@ -72,6 +72,7 @@ def test_nearest_placement_to_a_spot_outside_every_cell(tmp_path, catalogue_lef,
     ("garbled.toml", "garbled row file"),
     ("unknown_key.toml", "unknown keys ['techlef']"),
     ("unknown_orientation.toml", "row 0: unknown orientation 'XX' in 'inv_lv_x1 XX'"),
+    ("stacked_orientation.toml", "row 2: unknown orientation 'XF' in 'lsup_x1 XF'"),
     ("unknown_cell.toml", "nokit__inv_1: no library holds it"),
     ("missing_gds.toml", "build/nogds/tap_dw.gds: no such GDS"),
     ("missing_cell.toml", "build/gds/tap_dw.gds: no cell inv_lv_x1")])

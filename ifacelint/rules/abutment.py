@@ -67,14 +67,21 @@ def rails(row):
 
 # WELLS AND IMPLANTS AT JUNCTIONS
 def layers(row):
-    junctions = sorted(row.junctions(), key=lambda junction: junction[2])
-    xs = [junction[2] for junction in junctions]
+    beside = sorted(row.junctions(), key=lambda junction: junction[2])
+    xs = [junction[2] for junction in beside]
+    stacked = sorted(row.stacked_junctions(), key=lambda junction: junction[2])
+    ys = [junction[2] for junction in stacked]
 
+    # Side by side first, so that a shape at both kinds keeps its side-by-side finding
     def at_junction(bbox):
         for index in range(bisect.bisect_left(xs, bbox.left), bisect.bisect_right(xs, bbox.right)):
-            left, right, x, low, high = junctions[index]
+            left, right, x, low, high = beside[index]
             if low <= bbox.top and bbox.bottom <= high:
                 return left, right
+        for index in range(bisect.bisect_left(ys, bbox.bottom), bisect.bisect_right(ys, bbox.top)):
+            lower, upper, y, left, right = stacked[index]
+            if left <= bbox.right and bbox.left <= right:
+                return lower, upper
         return None
 
     found = []
