@@ -19,7 +19,7 @@ make test
 
 | Rule | Fails when |
 |---|---|
-| abutment | a met1 rail is broken along an edge of a row or carries the other supply, an nwell, nsdm, psdm, lvtn or hvtp shape leaves a gap or a neck across a side-by-side junction under the layer's spacing or width, or an implant piece there under its smallest area, areaid.standardc does not cover a boundary, or a VDDL bar ends at a junction between two low-side cells |
+| abutment | a met1 rail is broken along an edge of a row or carries the other supply, an nwell, nsdm, psdm, lvtn or hvtp shape leaves a gap or a neck across a junction, side by side or above and below, under the layer's spacing or width, or an implant piece there under its smallest area, areaid.standardc does not cover a boundary, or a VDDL bar ends at a junction between two low-side cells |
 | grid | a vertex lies off the 0.005 um grid (read in the GDS's own database unit), a boundary is not whole sites at the origin, a cell is placed off the site grid, or an li1 pin edge is not at its fixed offset from its track, in whole nanometres |
 | wells | an n-well is tied through n-tap, contacts and metal to no supply or to more than one (the kit's body pins VPB and VNB count as none), or two separate n-wells lie closer than 1.27 um |
 | lef | the LEF cannot be read, its SIZE, ORIGIN, SITE, CLASS or SYMMETRY differ from the boundary and the rule file, a pin differs from the GDS pin shapes of its net, or li1, met1 or met2 lies under no pin and no obstruction |
@@ -59,7 +59,7 @@ lef PASS: 0 on own cells, 7 on kit cells
 IFACELINT PASS
 ```
 
-The LEF is read through OpenROAD's odb (`openroad -python`), behind a strict statement pass of our own that refuses what odb takes without a word (a pin without USE or DIRECTION, a layer that the tech LEF does not define, an unknown statement). signoff's faults check plants three faults in a copy of the project, each a patch in `tests/faults/` that rebuilds only inv_lv_x1 (`make views lef CELLS=inv_lv_x1`), and `ifacelint check tests/cases/ifacelint/faults.toml` must fail it: the VDDL island widened 0.6 um past the cell's edge (wells), and pin A moved 0.005 um in x and in y (grid).
+The LEF is read through OpenROAD's odb (`openroad -python`), behind a strict statement pass of our own that refuses what odb takes without a word (a pin without USE or DIRECTION, a layer that the tech LEF does not define, an unknown statement). signoff's faults check plants four faults in a copy of the project, each a patch in `tests/faults/` that rebuilds only the cell it touches (`make views lef CELLS=...`), and `ifacelint check` must fail it. On `tests/cases/ifacelint/faults.toml` these are the VDDL island of inv_lv_x1 widened 0.6 um past the cell's edge (wells), and its pin A moved 0.005 um in x and in y (grid). On `tests/cases/ifacelint/stacked_fault.toml`, lsup_x1 flipped under inv_lv_x1, the lvtn of lsup_x1 is put back at 0.105 um from its lower edge (abutment).
 
 Findings on the kit's own cells in rows of inv_1, nand2_1, dfxtp_1, fa_1, mux2_1, tapvpwrvgnd_1 and lpflow_lsbuf_lh_isowell_tap_1 are classified in `reports/ifacelint_kit.md`.
 
