@@ -1,3 +1,5 @@
+import gdstk
+
 from cellgen.draw import nm
 
 
@@ -48,6 +50,8 @@ def draw(cell, template):
             else:
                 box("li1", tap_x0, contacts[0][1] - contact_end, tap_x1, rail - li_half, "VGND")
 
+    edge_bands(cell, template)
+
 
 def island(cell, template, x0, x1, low, high):
     """The VDDL island's n-well, which must keep the frame margin on both sides."""
@@ -74,3 +78,36 @@ def vpwr_li1_spans(cell, template):
     end = nm(template["frame"]["tap_edge"] + template["frame"]["tap_width"]) \
         + cell.rule("li1_space")
     return {"VPWR": [(0, end), (cell.width - end, cell.width)]}
+
+
+# VGND EDGES
+def vgnd_edges(cell, template):
+    return [nm(y) for y in template["rails"][cell.kind]["VGND"]]
+
+
+def edge_bands(cell, template):
+    """nsdm, or any band layer, across the whole width about each VGND edge."""
+    for name, reach in template["edges"]["band"].items():
+        for y in vgnd_edges(cell, template):
+            cell.rect(name, 0, y - nm(reach), cell.width, y + nm(reach))
+
+
+def check_edges(cell, template):
+    """Every band covers its strip about each VGND edge, and every keep-out layer stays clear."""
+    edges = template["edges"]
+    for name, reach in edges["band"].items():
+        shapes = [gdstk.rectangle(s.box[:2], s.box[2:]) for s in cell.shapes if s.layer == name]
+        for y in vgnd_edges(cell, template):
+            strip = gdstk.rectangle((0, y - nm(reach)), (cell.width, y + nm(reach)))
+            if gdstk.boolean(strip, shapes, "not"):
+                raise ValueError(f"{cell.name}: {name} does not cover the whole width within "
+                                 f"{reach} um of the VGND edge at y = {y / 1000:.3f}")
+    for name, keep in edges["keepout"].items():
+        for shape in cell.shapes:
+            if shape.layer != name:
+                continue
+            for y in vgnd_edges(cell, template):
+                if shape.box[1] < y + nm(keep) and y - nm(keep) < shape.box[3]:
+                    raise ValueError(f"{cell.name}: {name} at y = {shape.box[1] / 1000:.3f} to "
+                                     f"{shape.box[3] / 1000:.3f} within {keep} um of the VGND "
+                                     f"edge at y = {y / 1000:.3f}")

@@ -17,13 +17,14 @@ Y_SPAN = (1, 6)
 def max_finger(template):
     """Widest nfet finger below the island.
 
-    The gate's end cap keeps half a poly space off the VGND edge, and the
-    diffusion half a diffusion space, so that the row below may hold anything
-    that the kit's cells hold.
+    The gate's end cap keeps half a poly space off the VGND edge, the diffusion
+    half a diffusion space, and the lvtn around it the template's keep-out, so
+    that the row below may hold anything that the kit's cells hold.
     """
     drawing = template["drawing"]
     top = template["frame"]["island_band"][0] - drawing["ndiff_well_space"]
-    bottom = max(drawing["diff_space"] / 2, drawing["poly_space"] / 2 + drawing["poly_endcap"])
+    bottom = max(drawing["diff_space"] / 2, drawing["poly_space"] / 2 + drawing["poly_endcap"],
+                 template["edges"]["keepout"]["lvtn"] + drawing["lvtn_gate_enclosure"])
     return template.snap(top - template.snap(bottom))
 
 
@@ -66,7 +67,11 @@ def build(template):
     frame.island(cell, template, island_x0, island_x1, island_low, island_high)
 
     # PFET
-    pfet = cell.mos([source_left, drain], [gate_left], pfet_low, pfet_width, ["VDDL", "Y"])
+    # The Y contacts stay inside pin Y, which ends at its top track.
+    pfet = cell.mos([source_left, drain], [gate_left], pfet_low, pfet_width, ["VDDL", None])
+    y_low, y_high = met1_y(Y_SPAN[0]) - pin_end, met1_y(Y_SPAN[1]) + pin_end
+    cell.contact_column("licon", drain, pfet[1] + rule("diff_contact_end"),
+                        min(pfet[3] - rule("diff_contact_end"), y_high - contact_end), "Y")
     implant = rule("implant_enclosure")
     cell.rect("psdm", pfet[0] - implant, pfet[1] - implant, pfet[2] + implant, pfet[3] + implant)
 
@@ -95,7 +100,6 @@ def build(template):
     nfet_low = nfet_high - finger
     nfet = cell.mos([source_left, drain, source_right], [gate_left, gate_right],
                     nfet_low, finger, ["VGND", None, "VGND"])
-    y_low, y_high = met1_y(Y_SPAN[0]) - pin_end, met1_y(Y_SPAN[1]) + pin_end
     cell.contact_column("licon", drain, max(nfet_low + rule("diff_contact_end"),
                                             y_low + contact_end),
                         nfet_high - rule("diff_contact_end"), "Y")

@@ -79,17 +79,23 @@ def build(template):
     cell.pin("A", "li1", a_x - half_pin, met1_y(1) - pin_end, a_x + half_pin,
              met1_y(5) + pin_end, "INPUT")
     route.li(source, 0, source, 1000, "VGND")
-    route.li(ab_x, 1000, ab_x, 1650, "ab")
-    route.li(drain, 1650, drain, pfet[3] - 60, "ab")
+    # The ab contact on XMN2's gate clears both the diffusion and the li1 of
+    # its top contacts.
+    column_top = nfet_high - rule("diff_contact_end") + rule("li1_contact_end")
+    ab_y = max(nfet_high + rule("poly_contact_diff_space"),
+               column_top + rule("li1_space") + rule("li1_contact_end")) + contact // 2
+    route.li(ab_x, 1000, ab_x, ab_y, "ab")
+    route.li(drain, ab_y, drain, pfet[3] - 60, "ab")
     n1_y = 1000
     route.mcon_at(n1_x, n1_y, "n1")
+    route.li(n1_x, n1_y, n1_x, xmn1[1] + widths["XMN1"] // 2, "n1")
 
     # XMN2
     xmn2 = device(cell, [3095, 3555], [3325], nfet_high - widths["XMN2"], widths["XMN2"],
                   ["VGND", "n2"])
-    cell.rect("poly", 3250, nfet_high, 3400, 1650)
-    route.poly_pad(3215, 1650, "ab")
-    route.li(drain, 1650, 3215, 1650, "ab")
+    cell.rect("poly", 3250, nfet_high, 3400, ab_y)
+    route.poly_pad(3215, ab_y, "ab")
+    route.li(drain, ab_y, 3215, ab_y, "ab")
     route.li(3095, 0, 3095, 400, "VGND")
     route.li(3555, 1000, 3555, met1_y(4), "n2")
     route.mcon_at(3555, met1_y(4), "n2")
@@ -97,15 +103,15 @@ def build(template):
     cell.rect("lvtn", 1305, xmn2[1] - lvt, xmn2[2] + lvt, nfet_high + lvt)
 
     # VDDL-OFF DIODE
-    xmn6 = device(cell, [1755, 3065], [2410], 935, widths["XMN6"], ["src", "VPWR"],
+    xmn6 = device(cell, [1890, 3200], [2545], 935, widths["XMN6"], ["src", "VPWR"],
                   length=1000, vertical=True)
     route.poly_pad(660, 2745, "VPWR", li_along="x")
     cell.rect("poly", 525, 2580, 1000, 2910)
-    cell.rect("nsdm", xmn6[0] - implant, nfet_high + implant, xmn6[2] + implant,
+    cell.rect("nsdm", xmn6[0] - implant, min(nfet_high, xmn6[1]) - implant, xmn6[2] + implant,
               xmn6[3] + implant)
     cell.rect("li1", 475, 2635, 1310, 2830, "VPWR")
-    cell.rect("li1", 980, 2635, 1310, 3150, "VPWR")
-    route.li(1145, 1755, 1145, met1_y(5), "src")
+    cell.rect("li1", 980, 2635, 1310, 3285, "VPWR")
+    route.li(1145, 1890, 1145, met1_y(5), "src")
     route.mcon_at(1145, met1_y(5), "src")
 
     # VPWR WELL

@@ -1,3 +1,4 @@
+from cellgen.frame import edge_bands
 from cellgen.draw import Cell, nm
 
 SITES = 1
@@ -31,6 +32,9 @@ def build(template):
     cell.rect("psdm", 0, implant_low, cell.width, implant_high)
     contacts = cell.tap(x0, implant_low + enclosure, x1, implant_high - enclosure, "VGND")
     cell.rect("li1", x0, li_half, x1, contacts[-1][3] + cell.rule("li1_contact_end"), "VGND")
+
+    # NSDM ABOUT VGND
+    edge_bands(cell, template)
 
     # HVTP BAND
     hvtp_low, hvtp_high = map(nm, implants["hvtp_band"])

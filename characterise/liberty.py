@@ -129,7 +129,7 @@ def write(path, corner, cells, results, areas):
         f"  slew_upper_threshold_pct_rise : {_number(THRESHOLDS.slew_upper_pct)};",
         f"  slew_upper_threshold_pct_fall : {_number(THRESHOLDS.slew_upper_pct)};",
         "  slew_derate_from_library : 1;",
-        "  default_max_transition : 1.5;",
+        f"  default_max_transition : {_number(max_transition(cells))};",
     ]
 
     # TEMPLATES
@@ -161,6 +161,18 @@ def write(path, corner, cells, results, areas):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return text
+
+
+def max_transition(cells):
+    """The least of the cells' largest slew indexes, in ns.
+
+    STA applies the default to every pin without its own max_transition, the
+    outputs among them, so no net may be slower than the shortest table reaches.
+    """
+    ends = [cell.slews_ns[-1] for cell in cells.values() if not cell.physical]
+    if not ends:
+        raise LibertyError("no cell with timing tables to take default_max_transition from")
+    return min(ends)
 
 
 def pg_type(supply, related):

@@ -16,6 +16,7 @@ REQUIRED = {
     "vddl": ["layer", "track", "width"],
     "nwell": ["single_band", "double_band", "overhang", "spacing", "min_width", "body_pins"],
     "implants": ["ptap_band", "ntap_band"],
+    "edges": ["band", "keepout"],
     "frame": ["tap_edge", "tap_width", "tap_well_enclosure", "ntap_band", "island_band"],
     "devices": ["low_side", "high_side", "length", "nfet_min_w", "spec_nfet_min_w"],
     "layers": [],
@@ -110,6 +111,10 @@ class Template:
         return self.snap(self.frame_well_edge + self.data["nwell"]["spacing"])
 
 
+def steps_of(value, grid):
+    return round(value / grid)
+
+
 def _on_grid(value, grid):
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
@@ -142,8 +147,8 @@ def _check(data, path):
         raise TemplateError(f"{path}: manufacturing grid must be a positive number")
 
     # LENGTHS ON GRID
-    for section in ("site", "rails", "tracks", "pins", "vddl", "nwell", "implants", "frame",
-                    "drawing", "threshold"):
+    for section in ("site", "rails", "tracks", "pins", "vddl", "nwell", "implants", "edges",
+                    "frame", "drawing", "threshold"):
         for name, value in _lengths(data[section], f"{section}."):
             if name in ("vddl.track",):
                 continue
@@ -163,6 +168,21 @@ def _check(data, path):
     for name in data["threshold"]["layers"]:
         if name not in data["layers"]:
             raise TemplateError(f"{path}: threshold layer '{name}' is not in [layers]")
+
+    # VGND EDGES
+    # A band must be as wide as its layer and a keep-out half the layer's spacing
+    limits = Template(data, path).junction_limits
+    edges = data["edges"]
+    if set(edges["band"]) & set(edges["keepout"]):
+        raise TemplateError(f"{path}: a layer has both a band and a keep-out at the VGND edges")
+    for kind, index, what in (("band", 0, "width"), ("keepout", 1, "spacing")):
+        for name, value in edges[kind].items():
+            if name not in limits:
+                raise TemplateError(f"{path}: edges.{kind} layer '{name}' is not a well or "
+                                    f"implant layer")
+            if 2 * steps_of(value, grid) < steps_of(limits[name][index], grid):
+                raise TemplateError(f"{path}: edges.{kind}.{name} = {value} is under half the "
+                                    f"{limits[name][index]} um {what}")
 
     # LEF
     lef = data["lef"]

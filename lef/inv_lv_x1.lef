@@ -59,9 +59,9 @@ MACRO inv_lv_x1
       RECT 0.000 5.355 4.600 5.525 ;
       RECT 0.135 0.085 0.305 0.745 ;
       RECT 0.135 4.690 0.305 5.355 ;
-      RECT 1.985 0.085 2.155 1.305 ;
-      RECT 1.985 1.805 2.155 3.535 ;
-      RECT 2.905 0.085 3.075 1.305 ;
+      RECT 1.985 0.085 2.155 1.440 ;
+      RECT 1.985 1.940 2.155 3.535 ;
+      RECT 2.905 0.085 3.075 1.440 ;
       RECT 4.125 2.635 4.600 2.805 ;
       RECT 4.295 0.085 4.465 0.745 ;
       RECT 4.295 4.690 4.465 5.355 ;

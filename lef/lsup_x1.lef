@@ -61,33 +61,34 @@ MACRO lsup_x1
       RECT 0.135 4.690 0.305 5.355 ;
       RECT 0.475 2.635 1.310 2.830 ;
       RECT 0.495 2.660 0.825 2.830 ;
-      RECT 0.605 1.270 0.775 1.600 ;
-      RECT 0.980 1.670 1.310 1.840 ;
-      RECT 0.980 2.635 1.310 3.150 ;
-      RECT 0.980 2.980 1.310 3.150 ;
-      RECT 1.060 1.670 1.230 1.955 ;
-      RECT 1.525 0.820 1.695 1.150 ;
+      RECT 0.605 1.405 0.775 1.735 ;
+      RECT 0.980 1.805 1.310 1.975 ;
+      RECT 0.980 2.635 1.310 3.285 ;
+      RECT 0.980 3.115 1.310 3.285 ;
+      RECT 1.060 1.785 1.230 1.975 ;
+      RECT 1.525 0.915 1.695 1.205 ;
+      RECT 1.525 0.955 1.695 1.285 ;
       RECT 1.985 -0.085 2.155 1.085 ;
-      RECT 1.985 0.820 2.155 1.150 ;
-      RECT 1.985 1.805 2.155 3.535 ;
-      RECT 1.985 1.890 2.155 2.560 ;
-      RECT 2.445 1.565 2.615 2.670 ;
-      RECT 2.445 1.565 3.300 1.735 ;
-      RECT 2.445 1.890 2.615 2.560 ;
-      RECT 2.490 0.910 2.660 1.240 ;
-      RECT 2.490 0.915 2.660 1.735 ;
+      RECT 1.985 0.955 2.155 1.285 ;
+      RECT 1.985 1.940 2.155 3.535 ;
+      RECT 1.985 2.025 2.155 2.695 ;
+      RECT 2.445 1.690 2.615 2.805 ;
+      RECT 2.445 1.690 3.300 1.860 ;
+      RECT 2.445 2.025 2.615 2.695 ;
+      RECT 2.490 0.915 2.660 1.860 ;
+      RECT 2.490 1.045 2.660 1.375 ;
       RECT 2.915 3.715 3.085 4.805 ;
       RECT 2.915 3.715 3.510 3.885 ;
       RECT 2.915 4.635 3.510 4.805 ;
       RECT 3.010 -0.085 3.180 0.485 ;
-      RECT 3.010 0.280 3.180 1.290 ;
-      RECT 3.130 1.485 3.300 1.815 ;
+      RECT 3.010 0.415 3.180 1.425 ;
+      RECT 3.130 1.610 3.300 1.940 ;
       RECT 3.260 3.715 3.590 3.885 ;
       RECT 3.260 4.175 3.590 4.345 ;
       RECT 3.260 4.635 3.590 4.805 ;
       RECT 3.340 4.175 4.580 4.345 ;
       RECT 3.340 4.635 3.510 5.525 ;
-      RECT 3.470 0.280 3.640 1.290 ;
+      RECT 3.470 0.415 3.640 1.425 ;
       RECT 3.470 0.915 3.640 1.615 ;
       RECT 3.880 3.180 4.050 3.510 ;
       RECT 3.880 3.260 4.050 3.535 ;

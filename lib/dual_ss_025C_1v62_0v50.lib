@@ -27,7 +27,7 @@ library ("dual_ss_025C_1v62_0v50") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 1.5;
+  default_max_transition : 1500;
   lu_table_template ("inv_lv_x1_7x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -93,9 +93,9 @@ library ("dual_ss_025C_1v62_0v50") {
       direction : input;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
-      capacitance : 0.003146407;
-      rise_capacitance : 0.003144682;
-      fall_capacitance : 0.003146407;
+      capacitance : 0.003142394;
+      rise_capacitance : 0.003140672;
+      fall_capacitance : 0.003142394;
       max_transition : 1500;
     }
     pin ("Y") {
@@ -109,62 +109,62 @@ library ("dual_ss_025C_1v62_0v50") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("173.9403, 193.8813, 233.205, 306.0047, 431.1578, 680.3843, 1110.965", \
-                  "175.9362, 196.2081, 236.0261, 309.3947, 435.0404, 684.6672, 1115.488", \
-                  "183.789, 204.2689, 244.5661, 318.6689, 445.1004, 695.4911, 1126.836", \
-                  "210.5673, 230.9808, 271.2948, 345.7069, 472.8621, 724.2927, 1156.577", \
-                  "288.295, 308.5234, 348.5696, 422.7236, 549.8879, 801.8332, 1235.031", \
-                  "498.1757, 518.0901, 557.6616, 631.2732, 757.9507, 1009.569, 1442.886", \
-                  "969.7136, 1012.727, 1084.695, 1188.223, 1320.498, 1571.125, 2003.778");
+          values ("174.0344, 193.9765, 233.3014, 306.1024, 431.2567, 680.4842, 1111.066", \
+                  "176.0279, 196.3013, 236.1209, 309.4912, 435.1385, 684.7666, 1115.588", \
+                  "183.8782, 204.3591, 244.6589, 318.7632, 445.1968, 695.5895, 1126.935", \
+                  "210.6523, 231.0671, 271.3829, 345.7975, 472.9567, 724.3888, 1156.676", \
+                  "288.3763, 308.6059, 348.6537, 422.8101, 549.9772, 801.9254, 1235.126", \
+                  "498.2546, 518.1692, 557.7422, 631.3557, 758.0356, 1009.656, 1442.977", \
+                  "969.8736, 1012.872, 1084.815, 1188.318, 1320.579, 1571.209, 2003.864");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("146.1373, 171.5243, 222.2992, 317.5037, 482.5263, 812.5732, 1383.81", \
-                  "146.1515, 171.5364, 222.3085, 317.5101, 482.5306, 812.5758, 1383.811", \
-                  "146.1444, 171.5286, 222.3262, 317.5264, 482.5412, 812.5821, 1383.815", \
-                  "146.1408, 171.5171, 222.2996, 317.5334, 482.5688, 812.5981, 1383.824", \
-                  "146.1291, 171.5182, 222.294, 317.5233, 482.5769, 812.6159, 1383.846", \
-                  "162.5344, 182.4784, 226.2883, 317.5028, 482.5704, 812.6273, 1383.85", \
-                  "373.5198, 385.108, 403.2396, 439.1846, 542.1321, 820.3507, 1383.869");
+          values ("146.1862, 171.5732, 222.3481, 317.5525, 482.5752, 812.6221, 1383.858", \
+                  "146.2003, 171.5852, 222.3574, 317.559, 482.5794, 812.6247, 1383.86", \
+                  "146.1936, 171.5776, 222.3757, 317.5752, 482.5901, 812.6309, 1383.864", \
+                  "146.1903, 171.5659, 222.3489, 317.5822, 482.6178, 812.6469, 1383.873", \
+                  "146.1779, 171.5671, 222.3427, 317.5722, 482.6258, 812.6648, 1383.895", \
+                  "162.5485, 182.5006, 226.3223, 317.5516, 482.6193, 812.6736, 1383.899", \
+                  "373.4818, 385.067, 403.1978, 439.1627, 542.1381, 820.3874, 1383.918");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("17.61963, 19.38981, 22.89274, 29.39222, 40.57885, 62.86842, 101.3869", \
-                  "23.15454, 24.93396, 28.44688, 34.95462, 46.14663, 68.43614, 106.9567", \
-                  "37.01551, 38.8072, 42.33734, 48.86457, 60.07366, 82.37956, 120.9004", \
-                  "73.16238, 74.95814, 78.50333, 85.0549, 96.29183, 118.6249, 157.1666", \
-                  "159.1965, 163.1137, 169.5762, 178.7066, 190.3924, 212.7513, 251.323", \
-                  "335.8443, 346.3466, 363.5994, 387.8213, 416.9693, 454.2277, 495.513", \
-                  "683.733, 711.7463, 757.8111, 822.4229, 899.9314, 998.4558, 1101.151");
+          values ("17.62751, 19.39779, 22.90086, 29.40048, 40.58724, 62.87692, 101.3955", \
+                  "23.16236, 24.9419, 28.45497, 34.96286, 46.15499, 68.44462, 106.9653", \
+                  "37.02324, 38.81503, 42.34533, 48.87276, 60.08199, 82.38802, 120.909", \
+                  "73.16987, 74.96577, 78.51116, 85.06292, 96.30005, 118.6333, 157.1751", \
+                  "159.2126, 163.128, 169.5882, 178.7159, 190.4004, 212.7595, 251.3314", \
+                  "335.883, 346.381, 363.6277, 387.843, 416.985, 454.2381, 495.5213", \
+                  "683.8256, 711.8282, 757.8785, 822.4738, 899.9681, 998.48, 1101.167");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("14.32961, 16.79368, 21.72083, 30.95964, 46.97193, 78.99902, 134.4319", \
-                  "14.32994, 16.79372, 21.72097, 30.95967, 46.97338, 78.99871, 134.4304", \
-                  "14.32994, 16.7937, 21.72122, 30.95958, 46.97348, 78.99921, 134.4293", \
-                  "15.57679, 17.61556, 22.01089, 30.95953, 46.9733, 79.0013, 134.4291", \
-                  "35.23412, 36.14271, 37.59575, 41.55699, 52.18407, 79.71813, 134.4302", \
-                  "97.28594, 99.03706, 101.821, 105.467, 109.4225, 117.1846, 150.2893", \
-                  "269.3828, 273.0964, 278.7706, 285.9624, 293.5269, 301.7331, 308.8473");
+          values ("14.33434, 16.79843, 21.72554, 30.96436, 46.97668, 79.00376, 134.4366", \
+                  "14.33467, 16.79844, 21.7257, 30.96442, 46.97813, 79.00345, 134.4352", \
+                  "14.33467, 16.79844, 21.726, 30.96431, 46.97821, 79.00396, 134.4341", \
+                  "15.57808, 17.61777, 22.01416, 30.96422, 46.97805, 79.00604, 134.4339", \
+                  "35.22643, 36.13498, 37.5887, 41.55342, 52.18385, 79.7214, 134.4349", \
+                  "97.26861, 99.02005, 101.8047, 105.4527, 109.41, 117.1779, 150.2886", \
+                  "269.3487, 273.063, 278.7377, 285.9329, 293.5019, 301.7138, 308.8327");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.0006326266, 0.0006340461, 0.0006357969, 0.000637427, 0.0006386099, 0.0006394368, 0.0006398753", \
-                  "0.0006236038, 0.0006261546, 0.000629545, 0.0006329973, 0.0006357085, 0.0006377441, 0.0006388919", \
-                  "0.000610119, 0.0006135165, 0.0006185737, 0.0006244093, 0.0006295754, 0.0006339238, 0.0006366247", \
-                  "0.000594722, 0.0005980782, 0.0006034965, 0.0006106582, 0.0006182596, 0.0006257793, 0.0006312812", \
-                  "0.0005802732, 0.0005833197, 0.0005882369, 0.0005950318, 0.0006029505, 0.0006123687, 0.0006209104", \
-                  "0.000568483, 0.0005710172, 0.0005751362, 0.0005808943, 0.0005880287, 0.0005969038, 0.0006060037", \
-                  "0.0005630702, 0.0005645674, 0.0005671575, 0.0005711778, 0.0005763617, 0.0005836657, 0.0005914789");
+          values ("0.0006349815, 0.0006364028, 0.0006381548, 0.0006397862, 0.0006409701, 0.0006417977, 0.0006422365", \
+                  "0.0006259505, 0.0006285046, 0.0006318977, 0.0006353528, 0.0006380662, 0.0006401035, 0.0006412523", \
+                  "0.0006124563, 0.0006158563, 0.0006209187, 0.0006267569, 0.0006319273, 0.0006362794, 0.0006389827", \
+                  "0.0005970472, 0.0006004041, 0.0006058304, 0.0006129942, 0.0006206054, 0.0006281278, 0.0006336345", \
+                  "0.0005825835, 0.000585633, 0.0005905539, 0.0005973546, 0.0006052804, 0.0006147063, 0.000623255", \
+                  "0.0005707835, 0.0005733173, 0.0005774402, 0.0005832038, 0.000590345, 0.0005992194, 0.000608336", \
+                  "0.0005653573, 0.0005668493, 0.000569448, 0.0005734751, 0.0005786649, 0.0005859763, 0.0005937976");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("-4.352684e-06, -3.947207e-06, -3.561382e-06, -3.211325e-06, -2.94941e-06, -2.754312e-06, -2.659349e-06", \
-                  "-6.851564e-06, -6.074281e-06, -5.136706e-06, -4.249721e-06, -3.628491e-06, -3.148407e-06, -2.865382e-06", \
-                  "-1.244373e-05, -1.081903e-05, -8.766491e-06, -6.775789e-06, -5.251886e-06, -4.100863e-06, -3.43957e-06", \
-                  "-2.304804e-05, -2.029157e-05, -1.650125e-05, -1.246668e-05, -9.121424e-06, -6.466878e-06, -4.823757e-06", \
-                  "-3.771993e-05, -3.446767e-05, -2.943129e-05, -2.322325e-05, -1.724433e-05, -1.182184e-05, -8.183667e-06", \
-                  "-5.086272e-05, -4.820215e-05, -4.377307e-05, -3.74887e-05, -3.01747e-05, -2.195165e-05, -1.53077e-05", \
-                  "-5.568775e-05, -5.434789e-05, -5.189644e-05, -4.794803e-05, -4.254716e-05, -3.499009e-05, -2.690609e-05");
+          values ("-6.336655e-06, -5.932853e-06, -5.546608e-06, -5.196206e-06, -4.934037e-06, -4.738827e-06, -4.643672e-06", \
+                  "-8.842563e-06, -8.062457e-06, -7.123851e-06, -6.208209e-06, -5.613948e-06, -5.13331e-06, -4.849983e-06", \
+                  "-1.443898e-05, -1.281265e-05, -1.075787e-05, -8.765044e-06, -7.239312e-06, -6.086936e-06, -5.424616e-06", \
+                  "-2.505517e-05, -2.229598e-05, -1.850162e-05, -1.44626e-05, -1.111349e-05, -8.455705e-06, -6.8112e-06", \
+                  "-3.97447e-05, -3.648887e-05, -3.144696e-05, -2.523196e-05, -1.92461e-05, -1.381714e-05, -1.017456e-05", \
+                  "-5.290557e-05, -5.024177e-05, -4.580738e-05, -3.951544e-05, -3.219261e-05, -2.39595e-05, -1.730742e-05", \
+                  "-5.774538e-05, -5.640292e-05, -5.394738e-05, -4.999272e-05, -4.458388e-05, -3.701614e-05, -2.892138e-05");
         }
       }
     }
@@ -187,22 +187,22 @@ library ("dual_ss_025C_1v62_0v50") {
     }
     leakage_power () {
       when : "!A";
-      value : 0.05467549;
+      value : 0.05467555;
     }
     leakage_power () {
       when : "A";
-      value : 0.02751331;
+      value : 0.02751322;
     }
-    cell_leakage_power : 0.0410944;
+    cell_leakage_power : 0.04109438;
     pin ("A") {
       direction : input;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
       input_signal_level : "VDDL";
       level_shifter_data_pin : true;
-      capacitance : 0.00267902;
-      rise_capacitance : 0.00267902;
-      fall_capacitance : 0.00252528;
+      capacitance : 0.002684024;
+      rise_capacitance : 0.002684024;
+      fall_capacitance : 0.002527583;
       max_transition : 1500;
     }
     pin ("X") {
@@ -216,62 +216,62 @@ library ("dual_ss_025C_1v62_0v50") {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("lsup_x1_7x7") {
-          values ("175.6948, 175.8282, 176.0672, 176.508, 177.2426, 178.2827, 179.8927", \
-                  "181.2851, 181.4051, 181.6443, 182.0874, 182.8172, 183.856, 185.469", \
-                  "195.2512, 195.3547, 195.5944, 196.0386, 196.7661, 197.8128, 199.4246", \
-                  "231.5529, 231.6678, 231.9087, 232.3491, 233.0793, 234.1257, 235.7326", \
-                  "325.7489, 325.8621, 326.1057, 326.5441, 327.2731, 328.3185, 329.9343", \
-                  "570.2419, 570.3594, 570.6002, 571.0365, 571.7687, 572.8103, 574.4305", \
-                  "1199.138, 1199.267, 1199.532, 1200.04, 1200.886, 1202.128, 1204.036");
+          values ("175.4587, 175.5929, 175.8316, 176.2721, 177.0073, 178.0469, 179.6557", \
+                  "181.0481, 181.1708, 181.4083, 181.8488, 182.5811, 183.6259, 185.2346", \
+                  "195.0135, 195.1166, 195.3584, 195.801, 196.5268, 197.5746, 199.1844", \
+                  "231.3135, 231.4273, 231.6694, 232.1103, 232.8416, 233.886, 235.4922", \
+                  "325.513, 325.6279, 325.87, 326.3098, 327.0414, 328.0872, 329.6931", \
+                  "570.0268, 570.1406, 570.3869, 570.8214, 571.5541, 572.602, 574.211", \
+                  "1198.911, 1199.04, 1199.303, 1199.81, 1200.656, 1201.897, 1203.807");
         }
         rise_transition ("lsup_x1_7x7") {
-          values ("0.8599511, 0.9602572, 1.14452, 1.468455, 1.97559, 2.662405, 3.871079", \
-                  "0.8565932, 0.9773785, 1.141895, 1.471461, 1.979369, 2.683674, 3.897733", \
-                  "0.8597967, 0.9680425, 1.148211, 1.471639, 1.983295, 2.66905, 3.906884", \
-                  "0.8563188, 0.9698255, 1.144159, 1.472703, 1.979625, 2.675871, 3.905274", \
-                  "0.8577401, 0.9689225, 1.144127, 1.473424, 1.980011, 2.689505, 3.891444", \
-                  "0.859326, 0.9598294, 1.145757, 1.473323, 1.982249, 2.69459, 3.901433", \
-                  "1.067486, 1.185575, 1.387162, 1.761536, 2.381265, 3.206005, 4.549112");
+          values ("0.8574987, 0.9634164, 1.14279, 1.469196, 1.974957, 2.661659, 3.869431", \
+                  "0.8563619, 0.9639227, 1.146368, 1.473104, 1.981626, 2.677035, 3.889463", \
+                  "0.8580229, 0.9675858, 1.146597, 1.469529, 1.982065, 2.675939, 3.910898", \
+                  "0.8583251, 0.9685952, 1.142698, 1.470213, 1.979181, 2.672778, 3.908549", \
+                  "0.8538949, 0.9710779, 1.143438, 1.471542, 1.979272, 2.680998, 3.900994", \
+                  "0.8572116, 0.9694389, 1.146514, 1.46933, 1.979101, 2.680886, 3.888321", \
+                  "1.066487, 1.178384, 1.385887, 1.761007, 2.378741, 3.203957, 4.56814");
         }
         cell_fall ("lsup_x1_7x7") {
-          values ("344.9016, 345.0455, 345.2912, 345.7187, 346.3978, 347.3385, 348.7669", \
-                  "349.6153, 349.7612, 349.9995, 350.4257, 351.112, 352.045, 353.4809", \
-                  "361.3017, 361.4475, 361.6864, 362.1177, 362.8007, 363.7338, 365.1568", \
-                  "392.0495, 392.1476, 392.4017, 392.823, 393.5035, 394.4418, 395.8715", \
-                  "472.6632, 472.7637, 473.003, 473.4339, 474.1098, 475.0485, 476.473", \
-                  "680.2182, 680.3738, 680.6179, 681.0444, 681.729, 682.66, 684.0854", \
-                  "1113.115, 1113.276, 1113.515, 1113.965, 1114.666, 1115.618, 1117.083");
+          values ("344.1566, 344.3027, 344.5465, 344.9731, 345.6522, 346.5924, 348.0191", \
+                  "348.8363, 349.0142, 349.2639, 349.6811, 350.361, 351.304, 352.7269", \
+                  "360.5628, 360.7016, 360.9457, 361.3731, 362.0526, 362.9929, 364.3977", \
+                  "391.3025, 391.4022, 391.6503, 392.0752, 392.7562, 393.6907, 395.1163", \
+                  "471.8974, 472.0039, 472.2505, 472.6769, 473.3578, 474.2789, 475.7148", \
+                  "679.5077, 679.6639, 679.9104, 680.3313, 681.0142, 681.9465, 683.379", \
+                  "1111.662, 1111.824, 1112.066, 1112.511, 1113.195, 1114.164, 1115.601");
         }
         fall_transition ("lsup_x1_7x7") {
-          values ("1.267609, 1.331337, 1.447934, 1.66554, 2.014349, 2.514279, 3.315528", \
-                  "1.312104, 1.346682, 1.461386, 1.675595, 2.026457, 2.532067, 3.331767", \
-                  "1.304151, 1.339655, 1.460345, 1.66365, 2.03074, 2.537667, 3.357407", \
-                  "1.268974, 1.351543, 1.450065, 1.666891, 2.031928, 2.528822, 3.356709", \
-                  "1.298591, 1.357192, 1.462375, 1.672132, 2.025834, 2.541125, 3.334045", \
-                  "1.267142, 1.34821, 1.463352, 1.672824, 2.032455, 2.524947, 3.322627", \
-                  "1.308124, 1.398804, 1.503067, 1.724863, 2.079001, 2.594543, 3.448168");
+          values ("1.260608, 1.329321, 1.447895, 1.65967, 2.006945, 2.508617, 3.307698", \
+                  "1.264218, 1.332873, 1.453556, 1.672309, 2.026653, 2.528738, 3.319948", \
+                  "1.298382, 1.34203, 1.456945, 1.664608, 2.018075, 2.537055, 3.337427", \
+                  "1.264586, 1.342069, 1.44697, 1.666325, 2.026325, 2.523404, 3.347784", \
+                  "1.258922, 1.347513, 1.458246, 1.670766, 2.024077, 2.535762, 3.339361", \
+                  "1.265, 1.342064, 1.448369, 1.671739, 2.02931, 2.528445, 3.352112", \
+                  "1.298505, 1.392217, 1.499112, 1.716895, 2.080006, 2.592074, 3.439457");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VPWR";
         rise_power ("lsup_x1_7x7") {
-          values ("0.08094527, 0.08473762, 0.08387586, 0.08299487, 0.08199617, 0.08094628, 0.08011292", \
-                  "0.08403418, 0.08486864, 0.084013, 0.08312528, 0.08212454, 0.08106344, 0.08020356", \
-                  "0.08408661, 0.08530833, 0.08431332, 0.08352296, 0.08233976, 0.08126521, 0.08039015", \
-                  "0.0842151, 0.08581597, 0.0845968, 0.08370507, 0.08258009, 0.08151541, 0.08062433", \
-                  "0.08451829, 0.08711995, 0.08519307, 0.08472419, 0.08334722, 0.082012, 0.08122196", \
-                  "0.08517486, 0.08908154, 0.0871044, 0.08522628, 0.08431033, 0.08326901, 0.08221791", \
-                  "0.1137256, 0.1168369, 0.1155988, 0.1143345, 0.1129008, 0.1115075, 0.1100351");
+          values ("0.08071321, 0.08446779, 0.08360815, 0.08272887, 0.08173096, 0.08068247, 0.07985019", \
+                  "0.08377339, 0.08458577, 0.08374043, 0.08286594, 0.08185455, 0.08079728, 0.07994483", \
+                  "0.08382375, 0.08504961, 0.08405182, 0.08327114, 0.08206754, 0.08100776, 0.08013374", \
+                  "0.08395214, 0.08523733, 0.08435396, 0.08346934, 0.08231176, 0.08123855, 0.080368", \
+                  "0.08425317, 0.08564975, 0.08499421, 0.08459653, 0.08317429, 0.08173106, 0.08100081", \
+                  "0.08490486, 0.08811328, 0.08598215, 0.08494708, 0.08406169, 0.0829646, 0.08195028", \
+                  "0.1142072, 0.1165224, 0.1158534, 0.1140958, 0.1127466, 0.1112628, 0.1098704");
         }
         fall_power ("lsup_x1_7x7") {
-          values ("0.2028964, 0.2138011, 0.2123661, 0.2106873, 0.2082557, 0.2055867, 0.2037512", \
-                  "0.2104291, 0.213928, 0.212491, 0.2108012, 0.20835, 0.2056749, 0.2038325", \
-                  "0.2106892, 0.2144125, 0.212768, 0.2110559, 0.2086537, 0.2060582, 0.2041736", \
-                  "0.2104225, 0.2151919, 0.2133459, 0.2116433, 0.2089917, 0.206403, 0.2046474", \
-                  "0.2110683, 0.2160668, 0.2141972, 0.2123969, 0.209928, 0.2079484, 0.2054635", \
-                  "0.2115523, 0.2179055, 0.2165779, 0.2142858, 0.2124792, 0.2103902, 0.2073449", \
-                  "0.2216758, 0.2297382, 0.2289173, 0.2271066, 0.2241027, 0.2202973, 0.2193344");
+          values ("0.2020579, 0.2129569, 0.2115223, 0.2098475, 0.2074234, 0.2047642, 0.2029393", \
+                  "0.2095036, 0.2130825, 0.2116474, 0.2099631, 0.2075224, 0.2048531, 0.2030208", \
+                  "0.2098132, 0.2134511, 0.2119789, 0.2102807, 0.2078464, 0.2051867, 0.2033579", \
+                  "0.209568, 0.2144593, 0.2124223, 0.2108745, 0.2081572, 0.2055812, 0.2038568", \
+                  "0.2098385, 0.2154862, 0.2133641, 0.2114425, 0.2090425, 0.206532, 0.2046966", \
+                  "0.2107, 0.2173504, 0.2164246, 0.2134368, 0.2121187, 0.208603, 0.2066335", \
+                  "0.2205849, 0.2281925, 0.2265516, 0.225549, 0.2219, 0.2209216, 0.2176988");
         }
       }
     }
@@ -293,30 +293,30 @@ library ("dual_ss_025C_1v62_0v50") {
     }
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.0002294939;
+      value : 0.0002294933;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.0002705416;
+      value : 0.0002705419;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.0002993483;
+      value : 0.00029935;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.0003060778;
+      value : 0.0003060781;
     }
-    cell_leakage_power : 0.0002763654;
+    cell_leakage_power : 0.0002763658;
     pin ("A") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       input_signal_level : "VPWR";
       isolation_cell_data_pin : true;
-      capacitance : 0.002072389;
-      rise_capacitance : 0.002072389;
-      fall_capacitance : 0.002052036;
+      capacitance : 0.002093292;
+      rise_capacitance : 0.002093292;
+      fall_capacitance : 0.002072893;
       max_transition : 1500;
     }
     pin ("SLEEP") {
@@ -324,9 +324,9 @@ library ("dual_ss_025C_1v62_0v50") {
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.002607913;
-      rise_capacitance : 0.002607913;
-      fall_capacitance : 0.002607738;
+      capacitance : 0.002623079;
+      rise_capacitance : 0.002623079;
+      fall_capacitance : 0.002622903;
       max_transition : 1500;
     }
     pin ("X") {
@@ -340,62 +340,62 @@ library ("dual_ss_025C_1v62_0v50") {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("329.1952, 350.1067, 391.1967, 466.6727, 594.9658, 847.2409, 1279.35", \
-                  "329.1309, 350.0031, 391.0438, 466.3695, 594.3745, 846.3522, 1278.415", \
-                  "326.4075, 347.155, 387.8966, 462.7975, 590.4303, 842.3835, 1274.847", \
-                  "313.9455, 334.6108, 375.2348, 450.1823, 578.0244, 830.3996, 1263.485", \
-                  "277.2581, 298.0074, 338.8163, 413.9069, 541.9099, 794.4864, 1227.663", \
-                  "164.3574, 185.1251, 225.9665, 301.1009, 429.1888, 682.0673, 1115.657", \
-                  "-145.4104, -124.7366, -84.04641, -9.10605, 118.7583, 371.4408, 805.42");
+          values ("329.3186, 350.2368, 391.3371, 466.8319, 595.17, 847.5359, 1279.712", \
+                  "329.2742, 350.1597, 391.22, 466.5729, 594.6223, 846.6624, 1278.766", \
+                  "326.6318, 347.3929, 388.1503, 463.0668, 590.7134, 842.6881, 1275.175", \
+                  "314.2149, 334.8845, 375.5184, 450.4656, 578.3144, 830.708, 1263.82", \
+                  "277.615, 298.3706, 339.1847, 414.2808, 542.2901, 794.884, 1228.087", \
+                  "164.6971, 185.4772, 226.3387, 301.5056, 429.6426, 682.5582, 1116.17", \
+                  "-144.863, -124.1773, -83.47667, -8.525696, 119.3592, 372.0775, 806.1225");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("174.2244, 199.5682, 250.2867, 345.4357, 510.4158, 840.4307, 1411.649", \
-                  "174.2361, 199.5785, 250.295, 345.4417, 510.4199, 840.4332, 1411.651", \
-                  "174.2574, 199.6054, 250.3162, 345.4568, 510.4301, 840.4394, 1411.655", \
-                  "174.2485, 199.5647, 250.2964, 345.4736, 510.4558, 840.4548, 1411.664", \
-                  "174.2665, 199.5442, 250.2764, 345.4672, 510.4653, 840.4726, 1411.687", \
-                  "174.2335, 199.5908, 250.3361, 345.6417, 510.7689, 840.7809, 1411.839", \
-                  "174.4181, 199.7447, 250.4396, 345.5806, 510.5719, 840.6357, 1412.03");
+          values ("173.4173, 198.7606, 249.4786, 344.6273, 509.6073, 839.6221, 1410.841", \
+                  "173.429, 198.771, 249.487, 344.6333, 509.6114, 839.6245, 1410.842", \
+                  "173.4494, 198.7978, 249.5084, 344.6486, 509.6216, 839.6307, 1410.846", \
+                  "173.4409, 198.7562, 249.4886, 344.6646, 509.6471, 839.6463, 1410.855", \
+                  "173.457, 198.7369, 249.4681, 344.6589, 509.6564, 839.6644, 1410.878", \
+                  "173.4831, 198.8484, 249.6105, 344.9496, 510.0622, 840.0413, 1411.044", \
+                  "173.6313, 198.9637, 249.6639, 344.8162, 509.8288, 839.9351, 1411.366");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("621.1894, 628.0916, 639.8157, 657.1882, 680.0074, 714.3198, 761.873", \
-                  "617.2479, 624.1537, 635.8853, 653.2736, 676.1097, 710.4395, 758.0112", \
-                  "623.2653, 630.1127, 641.7678, 659.0814, 681.8568, 716.1463, 763.7044", \
-                  "657.2335, 663.8606, 675.4429, 692.6875, 715.3951, 749.6459, 797.1835", \
-                  "756.6601, 763.2067, 774.798, 792.0529, 814.769, 849.0087, 896.5421", \
-                  "1020.641, 1027.175, 1038.775, 1056.026, 1078.746, 1113, 1160.568", \
-                  "1727.531, 1734.241, 1745.832, 1763.027, 1785.743, 1820.021, 1867.615");
+          values ("626.8402, 633.8253, 645.678, 663.2192, 686.2217, 720.7283, 768.4263", \
+                  "622.5866, 629.5727, 641.4328, 658.9898, 682.0093, 716.5326, 764.2487", \
+                  "628.2442, 635.1728, 646.9572, 664.4326, 687.39, 721.8724, 769.5745", \
+                  "661.9625, 668.6612, 680.3731, 697.781, 720.6802, 755.1192, 802.7975", \
+                  "761.2713, 767.8787, 779.6069, 797.0196, 819.9368, 854.3538, 902.0257", \
+                  "1025.163, 1031.784, 1043.514, 1060.922, 1083.829, 1118.275, 1165.979", \
+                  "1732, 1738.78, 1750.487, 1767.867, 1790.76, 1825.235, 1872.983");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("101.5575, 103.7419, 107.7954, 114.8262, 126.6923, 151.6979, 199.1762", \
-                  "101.5581, 103.7426, 107.7964, 114.8308, 126.7069, 151.7193, 199.1902", \
-                  "101.5677, 103.7512, 107.8047, 114.8417, 126.7211, 151.7278, 199.1857", \
-                  "101.5669, 103.7733, 107.8184, 114.8664, 126.758, 151.7622, 199.217", \
-                  "101.5678, 103.7866, 107.859, 114.904, 126.7593, 151.7604, 199.2034", \
-                  "101.5716, 103.8398, 107.8733, 114.9476, 126.793, 151.7739, 199.2236", \
-                  "101.6342, 103.9623, 108.0732, 115.1073, 127.1357, 151.9906, 199.3276");
+          values ("101.9081, 104.1059, 108.1762, 115.2153, 127.0619, 151.9955, 199.3549", \
+                  "101.9085, 104.1064, 108.177, 115.2196, 127.0765, 152.0178, 199.3702", \
+                  "101.9189, 104.1155, 108.1851, 115.2298, 127.0928, 152.0278, 199.3665", \
+                  "101.9163, 104.1322, 108.2027, 115.2568, 127.1168, 152.0606, 199.3949", \
+                  "101.921, 104.1557, 108.2398, 115.2778, 127.1337, 152.048, 199.3845", \
+                  "101.9272, 104.1618, 108.279, 115.3453, 127.1942, 152.0898, 199.4012", \
+                  "101.9612, 104.3819, 108.5278, 115.6179, 127.463, 152.3315, 199.5104");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.0008790119, 0.0008832994, 0.0008901323, 0.0008993077, 0.0009091787, 0.0009182293, 0.0009225435", \
-                  "0.0008789505, 0.0008831043, 0.0008897968, 0.0008985254, 0.0009075493, 0.0009157509, 0.0009199542", \
-                  "0.0008776011, 0.0008813529, 0.000887114, 0.0008945689, 0.0009025243, 0.0009107089, 0.0009161228", \
-                  "0.0008709655, 0.0008742445, 0.0008800243, 0.0008876494, 0.0008963297, 0.0009058269, 0.000913092", \
-                  "0.0008662413, 0.0008698712, 0.0008759222, 0.000884033, 0.0008930159, 0.00090298, 0.0009103529", \
-                  "0.0008613468, 0.000865052, 0.0008709961, 0.0008789252, 0.0008878126, 0.0008977935, 0.0009060307", \
-                  "0.0008502759, 0.0008537772, 0.0008593059, 0.0008667262, 0.0008751121, 0.0008850289, 0.0008939165");
+          values ("0.0009170446, 0.0009213491, 0.000928211, 0.0009374425, 0.000947449, 0.0009567679, 0.0009612745", \
+                  "0.0009169569, 0.0009211509, 0.000927899, 0.0009367075, 0.0009458646, 0.0009542506, 0.0009585732", \
+                  "0.0009157165, 0.0009195054, 0.0009253113, 0.0009328092, 0.000940806, 0.0009490547, 0.0009545387", \
+                  "0.0009090366, 0.0009123203, 0.0009184842, 0.0009257504, 0.0009344514, 0.0009440047, 0.0009513499", \
+                  "0.0009042192, 0.0009078633, 0.0009139334, 0.0009220619, 0.0009310666, 0.0009410865, 0.0009485383", \
+                  "0.0008992037, 0.0009029549, 0.0009089177, 0.0009168583, 0.0009257768, 0.0009358019, 0.0009441056", \
+                  "0.0008880248, 0.000891552, 0.0008970947, 0.0009045208, 0.0009129303, 0.0009228579, 0.000931782");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("0.001665881, 0.001702791, 0.001710475, 0.001719947, 0.001729855, 0.001740568, 0.001745775", \
-                  "0.001659068, 0.001672811, 0.001680495, 0.00168993, 0.001699622, 0.001709914, 0.001714829", \
-                  "0.001631917, 0.001645695, 0.001653137, 0.001662283, 0.001671631, 0.001681568, 0.001686343", \
-                  "0.00161505, 0.001629304, 0.00163655, 0.001645466, 0.001654654, 0.001664654, 0.001669588", \
-                  "0.001604753, 0.00162, 0.001627246, 0.001636157, 0.001645472, 0.001656005, 0.001661595", \
-                  "0.001596807, 0.001614067, 0.001621212, 0.001629914, 0.001639055, 0.001649833, 0.001656313", \
-                  "0.001591223, 0.00161126, 0.001617945, 0.001625885, 0.001634063, 0.001644157, 0.001651066");
+          values ("0.001641244, 0.00167833, 0.001686027, 0.00169553, 0.001705524, 0.001716404, 0.001721736", \
+                  "0.001633658, 0.001647388, 0.001655085, 0.001664554, 0.001674332, 0.001684765, 0.001689775", \
+                  "0.001605433, 0.001619196, 0.00162665, 0.001635816, 0.001645233, 0.001655281, 0.001660129", \
+                  "0.001587816, 0.001602043, 0.0016093, 0.001618232, 0.001627485, 0.00163757, 0.001642563", \
+                  "0.001577142, 0.001592114, 0.001599623, 0.001608551, 0.001617905, 0.001628505, 0.00163416", \
+                  "0.001568934, 0.001586186, 0.001593335, 0.001602063, 0.001611238, 0.001622079, 0.001628608", \
+                  "0.001563171, 0.001583188, 0.001589891, 0.001597854, 0.001606079, 0.001616214, 0.00162316");
         }
       }
       timing () {
@@ -403,62 +403,62 @@ library ("dual_ss_025C_1v62_0v50") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("692.9142, 713.5776, 754.234, 829.0814, 956.7901, 1209.209, 1642.87", \
-                  "696.8766, 717.535, 758.1806, 833.0161, 960.7185, 1213.132, 1646.788", \
-                  "707.1266, 727.7884, 768.439, 843.2921, 971.0019, 1223.415, 1657.068", \
-                  "735.4951, 756.1396, 796.8001, 871.6685, 999.4042, 1251.819, 1685.477", \
-                  "813.8823, 834.5027, 875.1554, 950.0005, 1077.717, 1330.147, 1763.793", \
-                  "1023.463, 1044.086, 1084.737, 1159.567, 1287.263, 1539.689, 1973.273", \
-                  "1586.493, 1607.272, 1647.878, 1722.631, 1850.234, 2102.551, 2536.077");
+          values ("691.9075, 712.5768, 753.2402, 828.0933, 955.8043, 1208.223, 1641.879", \
+                  "695.8686, 716.5348, 757.187, 832.0255, 959.7305, 1212.142, 1645.794", \
+                  "706.086, 726.7657, 767.4333, 842.2957, 970.0086, 1222.419, 1656.067", \
+                  "734.4758, 755.1277, 795.7934, 870.6697, 998.407, 1250.822, 1684.475", \
+                  "812.8637, 833.4934, 874.149, 948.9989, 1076.719, 1329.147, 1762.789", \
+                  "1022.447, 1043.08, 1083.735, 1158.571, 1286.267, 1538.693, 1972.273", \
+                  "1585.46, 1606.243, 1646.85, 1721.614, 1849.212, 2101.528, 2535.054");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("174.2292, 199.5716, 250.2885, 345.4363, 510.4159, 840.4307, 1411.649", \
-                  "174.2409, 199.582, 250.2968, 345.4423, 510.42, 840.4332, 1411.651", \
-                  "174.2617, 199.6083, 250.3177, 345.4574, 510.4302, 840.4394, 1411.655", \
-                  "174.2216, 199.5668, 250.2848, 345.4738, 510.4557, 840.4548, 1411.664", \
-                  "174.2233, 199.57, 250.2846, 345.4367, 510.4622, 840.4934, 1411.687", \
-                  "174.2236, 199.5746, 250.2859, 345.4362, 510.4453, 840.5071, 1411.704", \
-                  "174.2247, 199.5925, 250.3028, 345.4398, 510.4163, 840.4986, 1411.713");
+          values ("173.422, 198.764, 249.4804, 344.6279, 509.6074, 839.6221, 1410.841", \
+                  "173.4338, 198.7744, 249.4888, 344.6339, 509.6115, 839.6245, 1410.842", \
+                  "173.4533, 198.8007, 249.5098, 344.6491, 509.6216, 839.6307, 1410.846", \
+                  "173.415, 198.7595, 249.4774, 344.6652, 509.6479, 839.6465, 1410.855", \
+                  "173.4163, 198.7623, 249.4765, 344.6286, 509.6532, 839.6828, 1410.879", \
+                  "173.418, 198.7676, 249.4758, 344.6283, 509.6368, 839.6984, 1410.895", \
+                  "173.4198, 198.7823, 249.4953, 344.6284, 509.6056, 839.6912, 1410.904");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("608.5587, 615.2227, 626.5578, 643.3887, 665.5674, 699.072, 745.7075", \
-                  "614.0859, 620.7496, 632.0848, 648.9166, 671.0963, 704.6009, 751.2358", \
-                  "627.6738, 634.3343, 645.6592, 662.4778, 684.6456, 718.1376, 764.7715", \
-                  "662.5171, 669.1091, 680.4206, 697.2311, 719.3938, 752.8743, 799.5041", \
-                  "753.5626, 760.133, 771.4441, 788.2504, 810.4142, 843.904, 890.5335", \
-                  "991.2983, 997.9149, 1009.221, 1026.026, 1048.167, 1081.669, 1128.316", \
-                  "1543.032, 1549.627, 1560.918, 1577.695, 1599.854, 1633.364, 1680.018");
+          values ("612.0753, 618.8177, 630.2759, 647.2677, 669.6206, 703.3101, 750.0859", \
+                  "617.6033, 624.3447, 635.8038, 652.7966, 675.1505, 708.84, 755.6157", \
+                  "631.189, 637.9258, 649.3728, 666.354, 688.6948, 722.3741, 769.1459", \
+                  "666.0201, 672.6887, 684.1254, 701.095, 723.4344, 757.108, 803.872", \
+                  "757.0502, 763.7075, 775.1483, 792.1122, 814.4459, 848.1233, 894.8941", \
+                  "994.746, 1001.454, 1012.882, 1029.84, 1052.173, 1085.847, 1132.622", \
+                  "1546.116, 1552.771, 1564.205, 1581.124, 1603.453, 1637.158, 1683.947");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("98.15889, 100.3244, 104.3554, 111.3731, 123.2247, 148.1064, 195.2023", \
-                  "98.16005, 100.3253, 104.3549, 111.37, 123.2186, 148.0985, 195.1959", \
-                  "98.16763, 100.3322, 104.3594, 111.3737, 123.2189, 148.0893, 195.1794", \
-                  "98.16931, 100.3549, 104.3744, 111.4045, 123.2621, 148.1368, 195.2263", \
-                  "98.16949, 100.3471, 104.4098, 111.426, 123.2999, 148.1498, 195.2314", \
-                  "98.16946, 100.4088, 104.4198, 111.4778, 123.3313, 148.1955, 195.2779", \
-                  "98.22888, 100.5036, 104.6683, 111.6884, 123.5209, 148.3854, 195.3039");
+          values ("98.50893, 100.6876, 104.7353, 111.7623, 123.598, 148.4121, 195.3908", \
+                  "98.50998, 100.6884, 104.7348, 111.7594, 123.5918, 148.4041, 195.3845", \
+                  "98.51737, 100.6942, 104.7407, 111.7612, 123.5914, 148.3942, 195.3681", \
+                  "98.51722, 100.7171, 104.7537, 111.7951, 123.6378, 148.4352, 195.4104", \
+                  "98.51709, 100.7333, 104.7747, 111.8154, 123.673, 148.4797, 195.4335", \
+                  "98.52182, 100.7751, 104.8209, 111.8643, 123.7018, 148.5039, 195.4689", \
+                  "98.5926, 100.864, 104.9805, 112.018, 123.8242, 148.6688, 195.5497");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.002025117, 0.002028662, 0.002034253, 0.002041653, 0.002049925, 0.002059549, 0.002068477", \
-                  "0.002022408, 0.002025943, 0.002031507, 0.002038874, 0.002047127, 0.002056735, 0.002065652", \
-                  "0.002016882, 0.002020408, 0.00202596, 0.002033359, 0.002041626, 0.002051223, 0.002060123", \
-                  "0.002006646, 0.002010238, 0.002015836, 0.002023396, 0.002031714, 0.002041294, 0.0020502", \
-                  "0.001993642, 0.001997169, 0.00200278, 0.002010189, 0.002018646, 0.002028406, 0.002037244", \
-                  "0.001977604, 0.001981051, 0.001986622, 0.001993991, 0.002002344, 0.00201204, 0.00202077", \
-                  "0.001959404, 0.00196297, 0.001968394, 0.001975537, 0.00198346, 0.001992854, 0.002001262");
+          values ("0.002062737, 0.002066297, 0.002071905, 0.002079322, 0.002087602, 0.002097227, 0.002106146", \
+                  "0.002060026, 0.002063585, 0.002069162, 0.002076537, 0.0020848, 0.002094406, 0.002103314", \
+                  "0.00205439, 0.002057972, 0.002063574, 0.002071003, 0.002079277, 0.002088872, 0.002097765", \
+                  "0.002044222, 0.00204783, 0.002053449, 0.002061025, 0.002069353, 0.002078932, 0.002087829", \
+                  "0.0020312, 0.002034748, 0.002040371, 0.002047795, 0.00205626, 0.002066021, 0.002074849", \
+                  "0.002015168, 0.002018607, 0.002024191, 0.002031577, 0.002039936, 0.002049633, 0.002058354", \
+                  "0.001996965, 0.002000537, 0.002005983, 0.002013139, 0.002021062, 0.002030457, 0.002038861");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("0.001275665, 0.001279883, 0.001286757, 0.001296092, 0.001306124, 0.001315728, 0.001321714", \
-                  "0.00127435, 0.001278546, 0.001285413, 0.00129475, 0.001304789, 0.001314413, 0.001320342", \
-                  "0.001270332, 0.001274517, 0.001281361, 0.001290672, 0.001300691, 0.001310299, 0.001316225", \
-                  "0.001260005, 0.001264065, 0.001270857, 0.00128009, 0.001290005, 0.001299459, 0.001305345", \
-                  "0.001240227, 0.00124416, 0.001250923, 0.001260086, 0.001269865, 0.001279194, 0.00128504", \
-                  "0.001217454, 0.001221387, 0.001228111, 0.001237183, 0.001246902, 0.00125631, 0.001262334", \
-                  "0.001198946, 0.00120256, 0.001209023, 0.001217683, 0.001227032, 0.001236541, 0.001243184");
+          values ("0.001243018, 0.00124724, 0.001254115, 0.001263452, 0.001273495, 0.001283126, 0.001289153", \
+                  "0.001241703, 0.001245899, 0.001252769, 0.001262108, 0.001272158, 0.00128181, 0.00128778", \
+                  "0.001237669, 0.001241851, 0.001248694, 0.00125801, 0.001268037, 0.001277678, 0.001283642", \
+                  "0.001227291, 0.001231351, 0.001238145, 0.001247378, 0.001257312, 0.00126682, 0.001272733", \
+                  "0.001207464, 0.001211421, 0.001218185, 0.001227355, 0.001237146, 0.001246507, 0.001252398", \
+                  "0.001184704, 0.001188667, 0.001195382, 0.001204471, 0.001214205, 0.001223651, 0.001229708", \
+                  "0.001166277, 0.001169891, 0.001176359, 0.001185033, 0.001194403, 0.001203935, 0.00121061");
         }
       }
     }

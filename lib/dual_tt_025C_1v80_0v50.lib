@@ -27,7 +27,7 @@ library ("dual_tt_025C_1v80_0v50") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 1.5;
+  default_max_transition : 1500;
   lu_table_template ("inv_lv_x1_7x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -93,9 +93,9 @@ library ("dual_tt_025C_1v80_0v50") {
       direction : input;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
-      capacitance : 0.003249057;
-      rise_capacitance : 0.003248817;
-      fall_capacitance : 0.003249057;
+      capacitance : 0.003245046;
+      rise_capacitance : 0.003244807;
+      fall_capacitance : 0.003245046;
       max_transition : 1500;
     }
     pin ("Y") {
@@ -109,62 +109,62 @@ library ("dual_tt_025C_1v80_0v50") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("51.20012, 57.31893, 69.29373, 91.23623, 128.6273, 202.6846, 330.3131", \
-                  "54.47095, 60.60514, 72.65743, 94.78216, 132.4439, 206.8111, 334.6726", \
-                  "64.96433, 71.04412, 83.03126, 105.1396, 142.903, 217.5486, 345.7438", \
-                  "94.80063, 100.7799, 112.6318, 134.5938, 172.2487, 246.8939, 375.2764", \
-                  "173.4522, 180.4186, 192.2464, 213.9132, 251.305, 325.7169, 453.9866", \
-                  "317.3792, 335.0026, 364.4836, 406.6263, 458.0734, 533.2576, 661.1012", \
-                  "529.381, 569.5691, 637.9373, 738.6493, 865.4873, 1033.579, 1213.404");
+          values ("51.22615, 57.34533, 69.32076, 91.26393, 128.6556, 202.7134, 330.3422", \
+                  "54.49594, 60.63045, 72.68343, 94.80896, 132.4715, 206.8394, 334.7014", \
+                  "64.98817, 71.06844, 83.05615, 105.1653, 142.9296, 217.5761, 345.772", \
+                  "94.8236, 100.8032, 112.6556, 134.6182, 172.274, 246.9202, 375.3035", \
+                  "173.4804, 180.4437, 192.2694, 213.9367, 251.3292, 325.7419, 454.0124", \
+                  "317.4415, 335.0582, 364.5301, 406.6625, 458.1001, 533.2807, 661.1258", \
+                  "529.5024, 569.6804, 638.0321, 738.725, 865.5464, 1033.618, 1213.43");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("42.43756, 50.11758, 65.48595, 94.29888, 144.238, 244.1175, 416.987", \
-                  "42.43454, 50.11777, 65.48388, 94.29556, 144.2407, 244.1196, 416.9883", \
-                  "42.43449, 50.11763, 65.48389, 94.29564, 144.236, 244.1233, 416.991", \
-                  "42.43449, 50.11784, 65.48421, 94.296, 144.2361, 244.1214, 416.9961", \
-                  "59.85839, 64.02826, 74.1873, 97.34212, 144.2357, 244.1177, 416.9976", \
-                  "154.4201, 159.3346, 166.6851, 175.525, 194.0116, 261.4156, 417.3187", \
-                  "364.192, 380.0919, 404.8727, 435.8374, 466.7834, 496.6853, 554.1957");
+          values ("42.45234, 50.13239, 65.50078, 94.31368, 144.2527, 244.1323, 417.0018", \
+                  "42.44933, 50.1325, 65.49869, 94.31034, 144.2555, 244.1344, 417.003", \
+                  "42.44933, 50.13244, 65.49869, 94.31043, 144.2508, 244.1382, 417.0059", \
+                  "42.44923, 50.13266, 65.49902, 94.31076, 144.2509, 244.1362, 417.0109", \
+                  "59.85385, 64.02687, 74.19026, 97.35062, 144.2505, 244.1325, 417.0124", \
+                  "154.4108, 159.3231, 166.6714, 175.5101, 194.0057, 261.4192, 417.3322", \
+                  "364.2067, 380.0989, 404.871, 435.8267, 466.7689, 496.6672, 554.1891");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("6.82816, 7.265534, 8.125742, 9.714091, 12.43996, 17.86278, 27.22705", \
-                  "12.34716, 12.7865, 13.65004, 15.24296, 17.97339, 23.40045, 32.76814", \
-                  "25.8785, 26.48644, 27.48751, 29.08095, 31.8146, 37.2466, 46.61903", \
-                  "54.84883, 56.47216, 59.13116, 62.85168, 67.32946, 73.27017, 82.64193", \
-                  "112.0004, 116.2881, 123.295, 133.0774, 144.7746, 159.6557, 175.2104", \
-                  "216.2121, 227.104, 245.017, 270.1639, 300.3271, 338.6963, 378.6672", \
-                  "390.9628, 416.7834, 460.0241, 522.0599, 598.0658, 696.2767, 799.5278");
+          values ("6.830011, 7.267414, 8.127663, 9.716052, 12.44196, 17.86481, 27.22911", \
+                  "12.34898, 12.78834, 13.65193, 15.2449, 17.97538, 23.40247, 32.77019", \
+                  "25.88104, 26.48875, 27.48946, 29.08285, 31.81656, 37.2486, 46.62107", \
+                  "54.85503, 56.47768, 59.13572, 62.85518, 67.33201, 73.27213, 82.64394", \
+                  "112.0151, 116.3011, 123.3057, 133.0855, 144.7805, 159.6596, 175.2129", \
+                  "216.2456, 227.1335, 245.0412, 270.1823, 300.3403, 338.7051, 378.673", \
+                  "391.0346, 416.8476, 460.0771, 522.1005, 598.0951, 696.2962, 799.5406");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("3.410527, 4.020445, 5.240287, 7.527408, 11.49182, 19.42063, 33.14351", \
-                  "3.410537, 4.020516, 5.240198, 7.527337, 11.49182, 19.42057, 33.14364", \
-                  "5.263959, 5.558268, 6.305394, 8.042942, 11.57769, 19.4207, 33.14365", \
-                  "14.37738, 14.71745, 15.26354, 15.99211, 17.18055, 21.96759, 33.53858", \
-                  "39.54127, 40.20097, 41.24529, 42.60122, 44.0846, 45.76509, 48.94746", \
-                  "105.119, 106.8453, 109.4064, 112.518, 115.6527, 118.9488, 121.8432", \
-                  "261.7333, 268.3243, 278.1059, 289.6923, 300.6286, 310.8463, 318.4189");
+          values ("3.411702, 4.02162, 5.241458, 7.528583, 11.49299, 19.4218, 33.14468", \
+                  "3.411707, 4.021696, 5.241366, 7.5285, 11.49299, 19.42174, 33.14481", \
+                  "5.263158, 5.557589, 6.305153, 8.043278, 11.57857, 19.42187, 33.14482", \
+                  "14.37469, 14.71481, 15.26099, 15.9898, 17.17907, 21.96736, 33.53934", \
+                  "39.53563, 40.19545, 41.23994, 42.59635, 44.08036, 45.76179, 48.94567", \
+                  "105.111, 106.8367, 109.3975, 112.5095, 115.6449, 118.9424, 121.8383", \
+                  "261.7323, 268.3204, 278.0987, 289.6825, 300.6175, 310.836, 318.4103");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.0006138486, 0.0006174415, 0.0006224829, 0.0006278135, 0.0006321388, 0.0006354756, 0.0006374077", \
-                  "0.0005970495, 0.0006010498, 0.000607333, 0.000614975, 0.0006223885, 0.0006290507, 0.0006334092", \
-                  "0.0005808567, 0.0005846101, 0.0005905659, 0.0005985501, 0.0006074605, 0.0006173699, 0.0006252209", \
-                  "0.0005667944, 0.0005699358, 0.0005750781, 0.0005821621, 0.0005904802, 0.0006008817, 0.0006111201", \
-                  "0.000558122, 0.000560204, 0.0005638637, 0.0005692396, 0.0005759507, 0.0005848252, 0.0005943756", \
-                  "0.0005633015, 0.0005637212, 0.0005647362, 0.0005667182, 0.0005699064, 0.0005749911, 0.0005816704", \
-                  "0.0006064915, 0.0006045201, 0.0006011678, 0.0005968368, 0.0005924518, 0.0005885393, 0.000586612");
+          values ("0.0006163994, 0.0006199951, 0.0006250406, 0.0006303752, 0.0006347031, 0.0006380426, 0.0006399762", \
+                  "0.0005995879, 0.0006035426, 0.0006098787, 0.0006175269, 0.0006249454, 0.0006316128, 0.0006359746", \
+                  "0.0005833458, 0.0005871377, 0.0005930982, 0.0006010884, 0.0006100063, 0.0006199234, 0.0006277797", \
+                  "0.0005693061, 0.0005724501, 0.0005775968, 0.0005846867, 0.0005930117, 0.0006034216, 0.0006136679", \
+                  "0.0005606232, 0.0005627069, 0.0005663699, 0.0005717512, 0.0005784687, 0.0005873513, 0.0005969099", \
+                  "0.0005657941, 0.0005662137, 0.0005672319, 0.0005692182, 0.000572412, 0.0005774998, 0.0005841911", \
+                  "0.0006089734, 0.0006070037, 0.0006036539, 0.0005993179, 0.0005949516, 0.00059104, 0.0005891196");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("-1.642062e-05, -1.52569e-05, -1.386648e-05, -1.258303e-05, -1.163387e-05, -1.094001e-05, -1.054789e-05", \
-                  "-2.454949e-05, -2.223685e-05, -1.92863e-05, -1.638006e-05, -1.411935e-05, -1.240535e-05, -1.140483e-05", \
-                  "-3.81841e-05, -3.469429e-05, -2.975798e-05, -2.431122e-05, -1.963885e-05, -1.581439e-05, -1.345522e-05", \
-                  "-5.472089e-05, -5.114384e-05, -4.542304e-05, -3.800835e-05, -3.045308e-05, -2.322784e-05, -1.820836e-05", \
-                  "-6.550983e-05, -6.31771e-05, -5.908031e-05, -5.290404e-05, -4.517692e-05, -3.573632e-05, -2.750204e-05", \
-                  "-5.867367e-05, -5.843405e-05, -5.766555e-05, -5.580347e-05, -5.239816e-05, -4.638283e-05, -3.882094e-05", \
-                  "-6.957031e-06, -9.584746e-06, -1.378832e-05, -1.927539e-05, -2.490162e-05, -2.999774e-05, -3.236719e-05");
+          values ("-1.862018e-05, -1.745524e-05, -1.606346e-05, -1.477875e-05, -1.382862e-05, -1.313401e-05, -1.274145e-05", \
+                  "-2.675725e-05, -2.444227e-05, -2.148893e-05, -1.857982e-05, -1.631671e-05, -1.460099e-05, -1.359935e-05", \
+                  "-4.040707e-05, -3.691268e-05, -3.197176e-05, -2.651969e-05, -2.184247e-05, -1.801385e-05, -1.565204e-05", \
+                  "-5.696175e-05, -5.338124e-05, -4.765477e-05, -4.02324e-05, -3.266902e-05, -2.543577e-05, -2.041062e-05", \
+                  "-6.77663e-05, -6.543381e-05, -6.133181e-05, -5.514792e-05, -4.741115e-05, -3.795964e-05, -2.971554e-05", \
+                  "-6.094744e-05, -6.070548e-05, -5.993309e-05, -5.806504e-05, -5.464954e-05, -4.862599e-05, -4.105246e-05", \
+                  "-9.240979e-06, -1.186687e-05, -1.606754e-05, -2.15503e-05, -2.717094e-05, -3.225895e-05, -3.461869e-05");
         }
       }
     }
@@ -187,22 +187,22 @@ library ("dual_tt_025C_1v80_0v50") {
     }
     leakage_power () {
       when : "!A";
-      value : 0.9008182;
+      value : 0.9008177;
     }
     leakage_power () {
       when : "A";
       value : 0.3712637;
     }
-    cell_leakage_power : 0.6360409;
+    cell_leakage_power : 0.6360407;
     pin ("A") {
       direction : input;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
       input_signal_level : "VDDL";
       level_shifter_data_pin : true;
-      capacitance : 0.002817022;
-      rise_capacitance : 0.002817022;
-      fall_capacitance : 0.00268551;
+      capacitance : 0.002822084;
+      rise_capacitance : 0.002822084;
+      fall_capacitance : 0.002688363;
       max_transition : 1500;
     }
     pin ("X") {
@@ -216,62 +216,62 @@ library ("dual_tt_025C_1v80_0v50") {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("lsup_x1_7x7") {
-          values ("31.64, 31.67466, 31.74509, 31.87906, 32.11132, 32.48184, 33.24783", \
-                  "37.15342, 37.18982, 37.25992, 37.39394, 37.6265, 37.99727, 38.76292", \
-                  "50.9347, 50.97198, 51.04253, 51.17616, 51.40875, 51.7793, 52.54662", \
-                  "86.8237, 86.86099, 86.93055, 87.06421, 87.29759, 87.66811, 88.43543", \
-                  "177.6922, 177.7305, 177.8065, 177.9526, 178.2135, 178.6157, 179.4017", \
-                  "367.3369, 367.3921, 367.4909, 367.684, 368.0398, 368.6141, 369.6107", \
-                  "728.8482, 728.9198, 729.0556, 729.3205, 729.8003, 730.5785, 731.9788");
+          values ("31.62321, 31.65801, 31.72839, 31.86196, 32.0947, 32.4654, 33.23123", \
+                  "37.13652, 37.17306, 37.24318, 37.37673, 37.61002, 37.9807, 38.74625", \
+                  "50.91856, 50.95612, 51.02621, 51.15992, 51.39273, 51.7632, 52.52968", \
+                  "86.80947, 86.84665, 86.91643, 87.05019, 87.28379, 87.654, 88.42197", \
+                  "177.681, 177.7181, 177.7945, 177.9402, 178.2011, 178.6036, 179.3882", \
+                  "367.3177, 367.3693, 367.4689, 367.6619, 368.0183, 368.5922, 369.588", \
+                  "728.6348, 728.7081, 728.8422, 729.1086, 729.5882, 730.3648, 731.7708");
         }
         rise_transition ("lsup_x1_7x7") {
-          values ("0.1951004, 0.2343876, 0.2977468, 0.4220572, 0.6410713, 1.065844, 2.071741", \
-                  "0.1971672, 0.2349644, 0.2976131, 0.4220282, 0.640883, 1.068353, 2.076858", \
-                  "0.1984816, 0.2345754, 0.2978238, 0.4224725, 0.6412699, 1.06295, 2.084397", \
-                  "0.1972623, 0.2322742, 0.2986026, 0.422531, 0.6415057, 1.063157, 2.080938", \
-                  "0.2398548, 0.2756773, 0.3401745, 0.477186, 0.7173996, 1.137931, 2.136518", \
-                  "0.4433166, 0.488135, 0.565171, 0.7403133, 1.073817, 1.609667, 2.583946", \
-                  "0.8680968, 0.9121066, 1.012281, 1.230389, 1.668677, 2.398689, 3.712103");
+          values ("0.1954243, 0.232078, 0.2977648, 0.4223802, 0.641494, 1.067824, 2.070553", \
+                  "0.1966711, 0.2350015, 0.2976322, 0.4222704, 0.6410116, 1.067666, 2.07666", \
+                  "0.1996138, 0.2351106, 0.2978005, 0.4224712, 0.6410983, 1.062958, 2.083224", \
+                  "0.1990592, 0.2315642, 0.2984654, 0.4226693, 0.6409312, 1.063296, 2.074992", \
+                  "0.239818, 0.2757382, 0.3408424, 0.4774805, 0.7174571, 1.138117, 2.136473", \
+                  "0.4384335, 0.4867095, 0.5654658, 0.7400672, 1.073778, 1.608914, 2.592964", \
+                  "0.8494607, 0.9073546, 1.017461, 1.229617, 1.667059, 2.401873, 3.712842");
         }
         cell_fall ("lsup_x1_7x7") {
-          values ("144.6727, 144.7305, 144.8298, 145.0143, 145.3178, 145.7628, 146.4776", \
-                  "149.2019, 149.2633, 149.3641, 149.5469, 149.8504, 150.293, 151.0051", \
-                  "160.8004, 160.8497, 160.9503, 161.1316, 161.437, 161.8828, 162.5933", \
-                  "191.577, 191.6319, 191.7339, 191.9147, 192.2177, 192.6623, 193.3743", \
-                  "271.0954, 271.1524, 271.2524, 271.4345, 271.7388, 272.1837, 272.8962", \
-                  "431.1098, 431.1899, 431.291, 431.4826, 431.7929, 432.2444, 432.9754", \
-                  "668.2159, 668.3039, 668.4263, 668.6348, 669.0035, 669.5204, 670.3696");
+          values ("144.3442, 144.4, 144.5027, 144.6835, 144.9862, 145.4317, 146.1482", \
+                  "148.8734, 148.9349, 149.0345, 149.2176, 149.5202, 149.9627, 150.6785", \
+                  "160.4742, 160.5185, 160.619, 160.8017, 161.1045, 161.5502, 162.2596", \
+                  "191.2458, 191.2965, 191.3966, 191.5796, 191.8827, 192.3255, 193.0355", \
+                  "270.7556, 270.8112, 270.9117, 271.0949, 271.3986, 271.8407, 272.5539", \
+                  "430.3788, 430.4608, 430.5614, 430.7497, 431.0606, 431.5129, 432.2452", \
+                  "666.3109, 666.407, 666.5182, 666.7351, 667.089, 667.6117, 668.4531");
         }
         fall_transition ("lsup_x1_7x7") {
-          values ("0.521563, 0.5578069, 0.6238754, 0.741234, 0.9382141, 1.216301, 1.678965", \
-                  "0.5273164, 0.5609239, 0.6264707, 0.7371744, 0.9370061, 1.218681, 1.697126", \
-                  "0.5241537, 0.5627497, 0.6253427, 0.7391127, 0.9381697, 1.22506, 1.681711", \
-                  "0.5310997, 0.5619766, 0.6260384, 0.7421638, 0.9352602, 1.216707, 1.696126", \
-                  "0.5302298, 0.559732, 0.6213848, 0.7422009, 0.9377064, 1.224886, 1.683428", \
-                  "0.5537619, 0.5825606, 0.6437611, 0.761365, 0.9651239, 1.248993, 1.738807", \
-                  "0.6908855, 0.7299697, 0.8010162, 0.9448193, 1.175818, 1.515999, 2.054692");
+          values ("0.5190461, 0.563662, 0.6231642, 0.7405162, 0.9327717, 1.214571, 1.679099", \
+                  "0.5253264, 0.561029, 0.6213713, 0.7399114, 0.9331686, 1.220976, 1.685725", \
+                  "0.5202447, 0.5605888, 0.6238919, 0.7367152, 0.9364643, 1.222834, 1.681359", \
+                  "0.5299745, 0.5566394, 0.6211314, 0.739694, 0.9363657, 1.211905, 1.681435", \
+                  "0.5280334, 0.5615668, 0.6188351, 0.7366345, 0.937131, 1.213405, 1.688504", \
+                  "0.5514455, 0.5790208, 0.6445549, 0.7613815, 0.9591724, 1.257539, 1.734309", \
+                  "0.6896009, 0.7180559, 0.7930739, 0.934672, 1.157535, 1.497765, 2.031416");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VPWR";
         rise_power ("lsup_x1_7x7") {
-          values ("0.09128533, 0.1004394, 0.09949166, 0.09860935, 0.09746505, 0.09627577, 0.09554748", \
-                  "0.09881927, 0.1009244, 0.09993632, 0.09902457, 0.09792245, 0.09667396, 0.0959522", \
-                  "0.09936579, 0.1018238, 0.1007989, 0.09983663, 0.09870054, 0.09747747, 0.09673509", \
-                  "0.1005172, 0.1036958, 0.102409, 0.1014249, 0.1003009, 0.09902065, 0.09828773", \
-                  "0.1288243, 0.1325059, 0.1313663, 0.1298749, 0.1282752, 0.1262396, 0.1249644", \
-                  "0.3005463, 0.3040671, 0.3018375, 0.2996082, 0.2964131, 0.2923795, 0.2875136", \
-                  "0.7388049, 0.7446986, 0.7399465, 0.7363915, 0.7310734, 0.7235774, 0.7148533");
+          values ("0.09111707, 0.1001981, 0.09925384, 0.09837695, 0.09722836, 0.09604199, 0.09531234", \
+                  "0.09859354, 0.100686, 0.09969541, 0.09880675, 0.09768635, 0.09643375, 0.09570999", \
+                  "0.09913595, 0.1016893, 0.1005771, 0.09959104, 0.09845837, 0.09723024, 0.09649059", \
+                  "0.1002744, 0.103429, 0.1021573, 0.1011638, 0.1000474, 0.09876968, 0.09803657", \
+                  "0.1286043, 0.1322775, 0.1311003, 0.1296377, 0.1280365, 0.1260018, 0.1247188", \
+                  "0.298305, 0.3036713, 0.3013755, 0.2990835, 0.2959098, 0.2918926, 0.2870474", \
+                  "0.7327643, 0.7419975, 0.7372977, 0.7336801, 0.7283494, 0.7209629, 0.712103");
         }
         fall_power ("lsup_x1_7x7") {
-          values ("0.5647577, 0.6058767, 0.6033044, 0.6000677, 0.5944159, 0.5868081, 0.579931", \
-                  "0.5988764, 0.6064378, 0.603791, 0.600429, 0.5948275, 0.5871865, 0.5803463", \
-                  "0.5987674, 0.6071565, 0.6042253, 0.600891, 0.5953783, 0.5876648, 0.5808489", \
-                  "0.5993544, 0.6087896, 0.6062118, 0.6022215, 0.5966522, 0.5889786, 0.5828418", \
-                  "0.6015291, 0.6125922, 0.609439, 0.605844, 0.6009, 0.5931769, 0.5856874", \
-                  "0.6336142, 0.6450604, 0.6417458, 0.6385415, 0.6328104, 0.6249377, 0.6173765", \
-                  "0.8057735, 0.8198303, 0.8161874, 0.8121541, 0.8051273, 0.7946714, 0.7847946");
+          values ("0.5624485, 0.6031393, 0.6005692, 0.5973323, 0.5916923, 0.5840995, 0.5772532", \
+                  "0.5961141, 0.6037051, 0.6009803, 0.5976932, 0.5920487, 0.5844788, 0.5776322", \
+                  "0.5953893, 0.604429, 0.6015231, 0.5981224, 0.5925782, 0.5849246, 0.5781573", \
+                  "0.5964975, 0.6058961, 0.6030644, 0.5995118, 0.5939378, 0.5862571, 0.5804785", \
+                  "0.5984572, 0.6101602, 0.6071264, 0.6031747, 0.598458, 0.5910074, 0.5831038", \
+                  "0.6302413, 0.6414587, 0.6382537, 0.6351252, 0.6292672, 0.6217661, 0.6140625", \
+                  "0.7947084, 0.8084747, 0.804286, 0.8008968, 0.7934811, 0.7836116, 0.7734359");
         }
       }
     }
@@ -297,26 +297,26 @@ library ("dual_tt_025C_1v80_0v50") {
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.002963181;
+      value : 0.002963178;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.002272369;
+      value : 0.002272368;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.003148326;
+      value : 0.003148323;
     }
-    cell_leakage_power : 0.002583594;
+    cell_leakage_power : 0.002583592;
     pin ("A") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       input_signal_level : "VPWR";
       isolation_cell_data_pin : true;
-      capacitance : 0.002125583;
-      rise_capacitance : 0.002125583;
-      fall_capacitance : 0.002110884;
+      capacitance : 0.002146208;
+      rise_capacitance : 0.002146208;
+      fall_capacitance : 0.002131484;
       max_transition : 1500;
     }
     pin ("SLEEP") {
@@ -324,9 +324,9 @@ library ("dual_tt_025C_1v80_0v50") {
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.002669773;
-      rise_capacitance : 0.002669602;
-      fall_capacitance : 0.002669773;
+      capacitance : 0.002684937;
+      rise_capacitance : 0.002684781;
+      fall_capacitance : 0.002684937;
       max_transition : 1500;
     }
     pin ("X") {
@@ -340,62 +340,62 @@ library ("dual_tt_025C_1v80_0v50") {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("91.20473, 97.42516, 109.6454, 132.0128, 169.9644, 244.6375, 372.63", \
-                  "89.26385, 95.41644, 107.5248, 129.7725, 167.6708, 242.4234, 370.6181", \
-                  "83.67128, 89.83767, 101.96, 124.2343, 162.1796, 237.0322, 365.3859", \
-                  "65.73264, 71.96127, 84.17558, 106.5153, 144.5246, 219.4483, 347.887", \
-                  "13.97456, 20.16155, 32.30813, 54.61459, 92.5897, 167.4965, 296.0292", \
-                  "-123.4956, -117.3401, -105.2487, -83.01392, -45.1125, 29.74387, 158.2633", \
-                  "-510.3057, -504.1764, -492.164, -470.0547, -432.3098, -357.6379, -229.2435");
+          values ("91.19015, 97.41571, 109.6429, 132.0196, 169.9825, 244.6694, 372.6711", \
+                  "89.28396, 95.43046, 107.5414, 129.7909, 167.6909, 242.448, 370.65", \
+                  "83.69925, 89.86757, 101.9919, 124.2755, 162.2142, 237.0696, 365.431", \
+                  "65.79353, 72.02994, 84.24725, 106.5886, 144.5995, 219.5273, 347.974", \
+                  "14.03413, 20.22453, 32.37621, 54.69018, 92.67638, 167.6048, 296.1486", \
+                  "-123.3422, -117.1837, -105.0898, -82.85255, -44.94661, 29.91725, 158.4507", \
+                  "-509.8695, -503.7352, -491.7311, -469.615, -431.8675, -357.1906, -228.7927");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("50.70182, 58.37113, 73.71696, 102.5087, 152.4349, 252.3061, 425.1727", \
-                  "50.69985, 58.36694, 73.71294, 102.5087, 152.4382, 252.3081, 425.1739", \
-                  "50.69733, 58.36558, 73.71224, 102.5054, 152.434, 252.3134, 425.1769", \
-                  "50.72298, 58.4019, 73.76374, 102.5686, 152.4439, 252.3113, 425.1809", \
-                  "50.66922, 58.33221, 73.67057, 102.4501, 152.3556, 252.328, 425.2233", \
-                  "50.80132, 58.45121, 73.77337, 102.538, 152.4385, 252.2818, 425.1172", \
-                  "51.87732, 59.42615, 74.58299, 103.1424, 152.8473, 252.5114, 425.2436");
+          values ("50.45811, 58.12719, 73.47299, 102.2646, 152.1908, 252.062, 424.9286", \
+                  "50.45601, 58.12301, 73.46907, 102.2645, 152.1942, 252.064, 424.9298", \
+                  "50.45355, 58.12156, 73.46841, 102.2616, 152.1899, 252.0692, 424.9327", \
+                  "50.50093, 58.17818, 73.53625, 102.3358, 152.1996, 252.0671, 424.9369", \
+                  "50.43797, 58.10271, 73.44461, 102.2313, 152.1488, 252.1181, 425.0015", \
+                  "50.56245, 58.21385, 73.53614, 102.3037, 152.2089, 252.0626, 424.9143", \
+                  "51.62768, 59.1782, 74.33064, 102.8945, 152.6076, 252.274, 425.0159");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("180.8358, 183.0294, 186.7362, 192.1527, 199.0889, 209.0538, 222.035", \
-                  "184.2956, 186.4695, 190.1424, 195.526, 202.4353, 212.3837, 225.3598", \
-                  "198.2371, 200.3602, 204.023, 209.3944, 216.28, 226.2277, 239.1955", \
-                  "237.0812, 239.2305, 242.8942, 248.2651, 255.1598, 265.0876, 278.0548", \
-                  "339.6188, 341.7739, 345.4365, 350.8006, 357.6978, 367.6373, 380.6103", \
-                  "607.1565, 609.2996, 612.9635, 618.314, 625.2063, 635.1604, 648.1516", \
-                  "1319.882, 1322.012, 1325.688, 1330.999, 1337.939, 1347.983, 1361.029");
+          values ("182.3392, 184.56, 188.3088, 193.7809, 200.7788, 210.8121, 223.8489", \
+                  "185.6896, 187.8899, 191.6047, 197.0429, 204.0135, 214.0289, 227.0603", \
+                  "199.5705, 201.7233, 205.4183, 210.8531, 217.8076, 227.8132, 240.8363", \
+                  "238.3881, 240.5601, 244.2669, 249.6895, 256.6464, 266.647, 279.665", \
+                  "340.9052, 343.0846, 346.7925, 352.2143, 359.1681, 369.1726, 382.2032", \
+                  "608.429, 610.608, 614.2947, 619.7033, 626.6682, 636.6775, 649.7303", \
+                  "1321.146, 1323.308, 1327, 1332.384, 1339.389, 1349.477, 1362.599");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("31.91972, 32.56492, 33.72567, 35.63505, 38.63657, 44.59542, 55.70956", \
-                  "31.92118, 32.56543, 33.7287, 35.64014, 38.6449, 44.60526, 55.71567", \
-                  "31.92044, 32.57113, 33.73657, 35.65162, 38.65278, 44.60997, 55.72074", \
-                  "31.92377, 32.57715, 33.73897, 35.65767, 38.64953, 44.60834, 55.71507", \
-                  "31.92739, 32.58, 33.7528, 35.68168, 38.67682, 44.6274, 55.7177", \
-                  "31.94746, 32.68304, 33.85795, 35.81497, 38.81591, 44.74619, 55.79916", \
-                  "32.23828, 33.1732, 34.3303, 36.53673, 39.33035, 45.30404, 56.07556");
+          values ("32.03384, 32.68421, 33.85209, 35.76765, 38.76968, 44.71588, 55.80052", \
+                  "32.03523, 32.6856, 33.85436, 35.77193, 38.77774, 44.72658, 55.80719", \
+                  "32.03603, 32.69295, 33.86652, 35.77719, 38.78836, 44.7316, 55.81216", \
+                  "32.03658, 32.69422, 33.87215, 35.78795, 38.78828, 44.72343, 55.80596", \
+                  "32.03902, 32.71493, 33.88555, 35.8083, 38.80593, 44.73891, 55.81904", \
+                  "32.06802, 32.79267, 33.96367, 35.92383, 38.9201, 44.83695, 55.89038", \
+                  "32.35649, 33.13445, 34.38631, 36.64581, 39.48005, 45.29835, 56.14692");
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.0008492041, 0.0008543541, 0.0008617304, 0.0008710995, 0.000880647, 0.0008895914, 0.0008946456", \
-                  "0.0008448922, 0.0008491572, 0.0008554079, 0.0008636597, 0.0008727655, 0.0008826519, 0.0008898295", \
-                  "0.0008375011, 0.0008416189, 0.0008481491, 0.0008569157, 0.0008665265, 0.0008776368, 0.0008864661", \
-                  "0.0008328147, 0.0008371116, 0.0008438681, 0.0008528702, 0.0008629651, 0.0008743015, 0.0008834414", \
-                  "0.0008265656, 0.0008307608, 0.0008373592, 0.0008460621, 0.0008557991, 0.0008669408, 0.0008765102", \
-                  "0.0008126649, 0.0008163475, 0.000822343, 0.0008303648, 0.0008394618, 0.000850282, 0.0008604875", \
-                  "0.0007938087, 0.0007973042, 0.0008026656, 0.0008099695, 0.0008183802, 0.0008286211, 0.0008387959");
+          values ("0.0008918611, 0.0008970381, 0.0009044847, 0.0009139496, 0.0009236128, 0.0009326987, 0.0009378455", \
+                  "0.0008875335, 0.0008919356, 0.0008982085, 0.0009064763, 0.0009155987, 0.0009255319, 0.0009327858", \
+                  "0.0008801429, 0.0008842822, 0.0008908165, 0.0008996182, 0.0009092232, 0.0009203716, 0.0009292822", \
+                  "0.0008753632, 0.0008796766, 0.0008864396, 0.000895466, 0.0009055808, 0.000916969, 0.0009261193", \
+                  "0.0008690039, 0.0008732172, 0.0008798343, 0.0008885602, 0.0008983178, 0.0009094954, 0.0009191251", \
+                  "0.0008549633, 0.000858651, 0.0008646738, 0.0008727147, 0.0008818215, 0.0008926495, 0.0009028739", \
+                  "0.0008359368, 0.0008394506, 0.0008448409, 0.0008521095, 0.0008605346, 0.0008707887, 0.0008809577");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("0.001653534, 0.001692032, 0.001700368, 0.001710855, 0.001721635, 0.001732595, 0.001737751", \
-                  "0.00165102, 0.001664497, 0.001672467, 0.001682524, 0.001692841, 0.001703418, 0.001708469", \
-                  "0.001636879, 0.001651112, 0.001659013, 0.001668923, 0.0016792, 0.00169, 0.001695281", \
-                  "0.00162713, 0.001642575, 0.001650412, 0.001660272, 0.001670676, 0.0016821, 0.0016882", \
-                  "0.001618979, 0.001636585, 0.001644238, 0.001653793, 0.001663898, 0.001675517, 0.001682604", \
-                  "0.001613471, 0.001633394, 0.001640386, 0.001648873, 0.001657762, 0.001668569, 0.001676201", \
-                  "0.001607789, 0.001628384, 0.001634014, 0.001640945, 0.001648582, 0.001658798, 0.001667306");
+          values ("0.001623118, 0.00166178, 0.001670126, 0.001680653, 0.001691529, 0.001702637, 0.001707886", \
+                  "0.001619625, 0.001633081, 0.001641057, 0.001651141, 0.001661533, 0.001672218, 0.001677339", \
+                  "0.00160485, 0.001619087, 0.00162699, 0.00163692, 0.001647255, 0.001658141, 0.001663487", \
+                  "0.001594826, 0.001610221, 0.001618066, 0.001627944, 0.0016383, 0.001649893, 0.001656058", \
+                  "0.00158642, 0.001603875, 0.001611663, 0.001621244, 0.001631393, 0.001643075, 0.001650206", \
+                  "0.001580745, 0.001600638, 0.001607657, 0.001616175, 0.001625104, 0.001635956, 0.00164362", \
+                  "0.001575045, 0.001595605, 0.001601246, 0.001608191, 0.001615837, 0.001626054, 0.001634559");
         }
       }
       timing () {
@@ -403,62 +403,62 @@ library ("dual_tt_025C_1v80_0v50") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("inv_lv_x1_7x7") {
-          values ("201.558, 207.7072, 219.8034, 242.0393, 279.9312, 354.7532, 483.2229", \
-                  "205.5122, 211.6702, 223.7675, 246.0042, 283.8993, 358.7217, 487.191", \
-                  "216.3513, 222.5033, 234.5998, 256.8354, 294.7258, 369.5532, 498.0233", \
-                  "246.2221, 252.3761, 264.4712, 286.7041, 324.5896, 399.4015, 527.8647", \
-                  "325.8772, 332.0147, 344.1061, 366.3337, 404.2137, 479.0218, 607.4809", \
-                  "530.1183, 536.2805, 548.323, 570.4865, 608.3019, 683.0413, 811.4135", \
-                  "917.2046, 923.2995, 935.1648, 957.0672, 994.6182, 1069.169, 1197.488");
+          values ("201.2171, 207.3699, 219.4691, 241.7068, 279.5992, 354.4207, 482.8891", \
+                  "205.1726, 211.3322, 223.4323, 245.6699, 283.5663, 358.3883, 486.8562", \
+                  "216.0117, 222.1642, 234.2636, 256.5006, 294.3922, 369.2189, 497.6878", \
+                  "245.8822, 252.0383, 264.1356, 286.3703, 324.2559, 399.068, 527.5297", \
+                  "325.5398, 331.6798, 343.7734, 366.0026, 403.8832, 478.6909, 607.1485", \
+                  "529.7139, 535.8746, 547.9195, 570.0852, 607.9018, 682.6399, 811.0091", \
+                  "916.3152, 922.4273, 934.2851, 956.1892, 993.7372, 1068.295, 1196.612");
         }
         rise_transition ("inv_lv_x1_7x7") {
-          values ("50.70763, 58.37355, 73.71826, 102.5091, 152.4349, 252.3061, 425.1727", \
-                  "50.7027, 58.36901, 73.71393, 102.5089, 152.4384, 252.3081, 425.1739", \
-                  "50.70305, 58.36811, 73.71434, 102.5061, 152.4335, 252.3129, 425.1767", \
-                  "50.70302, 58.37016, 73.71451, 102.5059, 152.4329, 252.306, 425.1834", \
-                  "50.70344, 58.37128, 73.71267, 102.5049, 152.433, 252.3048, 425.182", \
-                  "50.70944, 58.37452, 73.71652, 102.507, 152.4353, 252.3019, 425.1767", \
-                  "51.67084, 59.16981, 74.25752, 102.8079, 152.5656, 252.3435, 425.1803");
+          values ("50.46395, 58.12963, 73.47429, 102.2651, 152.1908, 252.062, 424.9286", \
+                  "50.45883, 58.12492, 73.46999, 102.2648, 152.1942, 252.064, 424.9297", \
+                  "50.45951, 58.12573, 73.4712, 102.2617, 152.1889, 252.0691, 424.9327", \
+                  "50.45925, 58.12636, 73.4706, 102.2618, 152.1886, 252.062, 424.9391", \
+                  "50.45923, 58.12774, 73.46858, 102.2605, 152.1887, 252.0606, 424.9379", \
+                  "50.46594, 58.12685, 73.47432, 102.2607, 152.1909, 252.0582, 424.9328", \
+                  "51.41996, 58.904, 74.02225, 102.5673, 152.3227, 252.0945, 424.9327");
         }
         cell_fall ("inv_lv_x1_7x7") {
-          values ("176.4704, 178.582, 182.1476, 187.3646, 194.0658, 203.7438, 216.4219", \
-                  "181.7707, 183.8806, 187.4421, 192.6579, 199.3568, 209.0348, 221.7143", \
-                  "194.9205, 197.0189, 200.576, 205.7888, 212.4848, 222.16, 234.8389", \
-                  "229.8328, 231.9476, 235.5043, 240.7107, 247.4025, 257.0793, 269.7575", \
-                  "315.9959, 318.1208, 321.671, 326.8754, 333.5654, 343.244, 355.9265", \
-                  "499.6568, 501.731, 505.2836, 510.4766, 517.1737, 526.8602, 539.5541", \
-                  "877.3925, 879.5945, 883.3048, 888.7062, 895.646, 905.6525, 918.5771");
+          values ("177.4855, 179.6226, 183.2286, 188.4987, 195.2585, 205.002, 217.7347", \
+                  "182.783, 184.9186, 188.5202, 193.7892, 200.547, 210.2904, 223.0248", \
+                  "195.9293, 198.0534, 201.6509, 206.915, 213.6714, 223.4129, 236.1461", \
+                  "230.841, 232.9811, 236.5786, 241.839, 248.5889, 258.3309, 271.0637", \
+                  "316.9607, 319.109, 322.7022, 327.9576, 334.7089, 344.4529, 357.1893", \
+                  "500.4653, 502.5659, 506.1531, 511.4082, 518.1629, 527.912, 540.6588", \
+                  "877.8054, 880.0433, 883.7763, 889.2486, 896.244, 906.3057, 919.2933");
         }
         fall_transition ("inv_lv_x1_7x7") {
-          values ("30.73399, 31.37252, 32.52531, 34.42895, 37.42737, 43.36897, 54.41541", \
-                  "30.73485, 31.37365, 32.52704, 34.43207, 37.43115, 43.37471, 54.42052", \
-                  "30.73432, 31.38196, 32.53543, 34.4443, 37.44673, 43.39008, 54.43312", \
-                  "30.73818, 31.38659, 32.54103, 34.44635, 37.45641, 43.39655, 54.43327", \
-                  "30.73996, 31.39139, 32.56427, 34.4703, 37.47158, 43.41114, 54.4393", \
-                  "30.81288, 31.49979, 32.67256, 34.59159, 37.54805, 43.51443, 54.47538", \
-                  "32.23036, 33.05774, 34.19674, 36.09129, 39.00042, 44.80299, 55.45437");
+          values ("30.84797, 31.49156, 32.65148, 34.56195, 37.56187, 43.49154, 54.50859", \
+                  "30.84823, 31.49261, 32.65348, 34.56534, 37.56581, 43.49784, 54.51386", \
+                  "30.84883, 31.50211, 32.66352, 34.57776, 37.58252, 43.51344, 54.52672", \
+                  "30.85071, 31.50524, 32.66221, 34.5834, 37.58853, 43.52241, 54.53099", \
+                  "30.85562, 31.52042, 32.6841, 34.59396, 37.60649, 43.54089, 54.53908", \
+                  "30.92538, 31.62388, 32.80026, 34.73074, 37.70578, 43.59208, 54.5973", \
+                  "32.33373, 33.16672, 34.28896, 36.20033, 39.07108, 44.88281, 55.53083");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         related_pg_pin : "VDDL";
         rise_power ("inv_lv_x1_7x7") {
-          values ("0.002031908, 0.002035817, 0.00204202, 0.002050216, 0.002059366, 0.002070035, 0.002080023", \
-                  "0.002023225, 0.002027197, 0.00203342, 0.002041656, 0.002050816, 0.002061487, 0.00207147", \
-                  "0.002011126, 0.002015181, 0.002021403, 0.002029598, 0.002038762, 0.002049501, 0.002059465", \
-                  "0.001996358, 0.002000359, 0.002006574, 0.00201476, 0.002023889, 0.002034596, 0.002044665", \
-                  "0.001978788, 0.001982572, 0.001988746, 0.001996871, 0.002005926, 0.002016479, 0.002026392", \
-                  "0.001961129, 0.00196489, 0.001970612, 0.00197827, 0.001986788, 0.001996753, 0.002006149", \
-                  "0.001963218, 0.001966612, 0.001971862, 0.001979036, 0.001987219, 0.001997147, 0.002006862");
+          values ("0.00207497, 0.002078912, 0.002085142, 0.002093356, 0.002102513, 0.00211318, 0.00212316", \
+                  "0.002066296, 0.002070284, 0.002076531, 0.00208478, 0.002093952, 0.002104622, 0.002114594", \
+                  "0.002054182, 0.002058252, 0.002064494, 0.002072707, 0.002081879, 0.002092618, 0.002102571", \
+                  "0.002039384, 0.002043404, 0.002049638, 0.002057844, 0.002066832, 0.002077687, 0.002087745", \
+                  "0.002021808, 0.002025611, 0.002031804, 0.002039947, 0.002049009, 0.00205956, 0.002069465", \
+                  "0.002004204, 0.002007975, 0.00201376, 0.002021394, 0.002029919, 0.002039885, 0.002049276", \
+                  "0.002006414, 0.002009812, 0.002015057, 0.002022243, 0.002030431, 0.002040359, 0.002050065");
         }
         fall_power ("inv_lv_x1_7x7") {
-          values ("0.001253499, 0.00125815, 0.001265783, 0.001276212, 0.001287351, 0.001297856, 0.001304276", \
-                  "0.001246903, 0.001251478, 0.001259053, 0.001269434, 0.001280508, 0.001290963, 0.001297384", \
-                  "0.00123115, 0.001235593, 0.001243115, 0.00125339, 0.001264309, 0.001274589, 0.00128096", \
-                  "0.001206875, 0.001211362, 0.001218834, 0.001228997, 0.001239765, 0.001249945, 0.00125632", \
-                  "0.00118323, 0.001187721, 0.001195075, 0.001205096, 0.001215764, 0.001226192, 0.00123286", \
-                  "0.001170451, 0.001174456, 0.001181344, 0.001190642, 0.001200737, 0.001211143, 0.001218665", \
-                  "0.001186593, 0.001190134, 0.001196055, 0.001204108, 0.001213161, 0.001223381, 0.001232072");
+          values ("0.001215381, 0.001220033, 0.001227663, 0.001238095, 0.001249247, 0.001259788, 0.001266259", \
+                  "0.001208747, 0.001213321, 0.001220892, 0.001231276, 0.001242365, 0.001252857, 0.001259331", \
+                  "0.001192945, 0.001197384, 0.001204908, 0.001215181, 0.001226121, 0.001236443, 0.001242865", \
+                  "0.001168664, 0.001173148, 0.001180617, 0.00119078, 0.001201578, 0.001211798, 0.001218226", \
+                  "0.001145047, 0.001149534, 0.001156894, 0.001166889, 0.001177611, 0.001188037, 0.001194797", \
+                  "0.001132344, 0.00113635, 0.001143256, 0.001152571, 0.001162681, 0.001173155, 0.001180675", \
+                  "0.001148657, 0.001152212, 0.001158121, 0.001166213, 0.001175284, 0.001185508, 0.001194225");
         }
       }
     }

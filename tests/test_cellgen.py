@@ -3,7 +3,7 @@ import math
 import pytest
 
 from cellgen import __main__ as cellgen
-from cellgen import inv_lv_x1, isolo_x1, lef, lsup_x1, schematic
+from cellgen import frame, inv_lv_x1, isolo_x1, lef, lsup_x1, schematic, tap_dw
 from cellgen.draw import Cell, nm
 from ifacelint import template as rules
 
@@ -184,3 +184,52 @@ def test_isolo_poly_contacts_clear_pdiff():
             dx = max(0, diff[0] - contact[2], contact[0] - diff[2])
             dy = max(0, diff[1] - contact[3], contact[1] - diff[3])
             assert math.hypot(dx, dy) >= cell.rule("poly_contact_pdiff_space")
+
+
+# VGND EDGES
+@pytest.mark.parametrize("module", [inv_lv_x1, lsup_x1, isolo_x1])
+def test_cells_keep_the_vgnd_edges(module):
+    template = rules.load()
+    frame.check_edges(module.build(template), template)
+
+
+def test_tap_keeps_the_vgnd_edges():
+    template = rules.load()
+    frame.check_edges(tap_dw.build(template), template)
+
+
+def edge_cell(template):
+    cell = Cell(template, "edge_x1", 4, "unithddbl")
+    frame.edge_bands(cell, template)
+    return cell
+
+
+@pytest.mark.parametrize("layer", ["psdm", "lvtn", "hvtp"])
+@pytest.mark.parametrize("top, fails", [(False, True), (True, True), (None, False)])
+def test_keepout_just_past_the_limit(layer, top, fails):
+    template = rules.load()
+    cell = edge_cell(template)
+    keep = nm(template["edges"]["keepout"][layer])
+    low = keep - 5 if top is False else keep
+    high = cell.height - keep + 5 if top else cell.height - keep
+    cell.rect(layer, 500, low, 1000, high)
+    if fails:
+        with pytest.raises(ValueError, match=f"{layer} at y = .* within"):
+            frame.check_edges(cell, template)
+    else:
+        frame.check_edges(cell, template)
+
+
+@pytest.mark.parametrize("short", [(5, 0), (0, 5), (0, 0)])
+def test_band_short_of_the_width(short):
+    template = rules.load()
+    cell = Cell(template, "edge_x1", 4, "unithddbl")
+    reach = nm(template["edges"]["band"]["nsdm"])
+    left, right = short
+    for y in (0, cell.height):
+        cell.rect("nsdm", left, y - reach, cell.width - right, y + reach)
+    if short != (0, 0):
+        with pytest.raises(ValueError, match="nsdm does not cover the whole width"):
+            frame.check_edges(cell, template)
+    else:
+        frame.check_edges(cell, template)

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 import re
@@ -164,6 +165,31 @@ def test_committed_middle_entry(kind):
     assert (row, column) == middle
     assert slew == cell.slews_ns[middle[0]]
     assert load == pytest.approx(cell.loads_ff[middle[1]] * 1e-3)
+
+
+# DEFAULT MAX TRANSITION
+@pytest.mark.parametrize("ends", [(570.0, 1500.0), (1500.0, 570.0)])
+def test_default_max_transition_is_shortest_table(ends):
+    cells = load_cells(CASES / "cells.toml")
+    first, second = (dataclasses.replace(cells[name], slews_ns=(5.0, end))
+                     for name, end in zip(("inv_lv_x1", "shift_x1"), ends))
+    assert liberty.max_transition({"tap_dw": cells["tap_dw"], first.name: first,
+                                   second.name: second}) == 570.0
+
+
+def test_default_max_transition_without_tables_raises():
+    cells = load_cells(CASES / "cells.toml")
+    with pytest.raises(LibertyError, match="no cell with timing tables"):
+        liberty.max_transition({"tap_dw": cells["tap_dw"]})
+
+
+@pytest.mark.parametrize("name", ["dual_tt_025C_1v80_0v50.lib", "dual_ss_025C_1v62_0v50.lib"])
+def test_committed_default_max_transition(name):
+    text = (ROOT / "lib" / name).read_text()
+    ends = [max(float(word) for word in index.split(","))
+            for index in re.findall(r'lu_table_template \("[^"]+"\) \{[^}]*?index_1 \("([^"]+)"\)', text)]
+    assert ends
+    assert pin_figure(text, "default_max_transition") == min(ends)
 
 
 def test_committed_missing_cell_raises():

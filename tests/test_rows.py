@@ -1,5 +1,8 @@
 import itertools
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -85,11 +88,11 @@ def test_pair(left, right, left_orient, right_orient):
 
 
 # LISTED MISS
-# A kit tapvpwrvgnd_1 between two of our cells keeps its nsdm strip about VGND and
-# its psdm strip about VPWR as pieces of 0.175 um2, under nsd.10a and psd.10b,
-# because none of our cells carries these strips. The rows stay in with the miss
-# that they show, which signoff/pending lists.
-KIT_TAP_MISS = re.compile(r"abutment: .*sky130_fd_sc_hd__tapvpwrvgnd_1 .*, (nsdm|psdm) at "
+# A kit tapvpwrvgnd_1 between two of our cells keeps its psdm strip about VPWR as
+# a piece of 0.175 um2, under psd.10b, because none of our cells carries that
+# strip. Its nsdm strip about VGND merges with the nsdm band of our cells. The
+# rows stay in with the miss that they show, which signoff/pending lists.
+KIT_TAP_MISS = re.compile(r"abutment: .*sky130_fd_sc_hd__tapvpwrvgnd_1 .*, psdm at "
                           r"\(.*\): 0\.1748 um2 at the junction, under the 0\.265 um2 area$")
 
 
@@ -113,3 +116,24 @@ def test_taps_in_a_checkerboard_among_kit_cells():
     spec = [[(fill, "N", 0), ("tap_dw", "N", 0), (fill, "N", 0)],
             [(fill, "FS", 0), (KIT + "fill_1", "FS", 0), ("tap_dw", "FS", 0), (fill, "FS", 0)]]
     assert own_findings(spec) == {}
+
+
+# STACKED ABOVE AND BELOW
+STACKED = Path("tests/cases/ifacelint/stacked.toml")
+
+
+def test_stacked_rows_are_current():
+    written = subprocess.run([sys.executable, "tests/cases/ifacelint/stacked.py"], check=True,
+                             capture_output=True, text=True).stdout
+    assert written == STACKED.read_text()
+
+
+@pytest.mark.parametrize("path", [STACKED, Path("tests/cases/ifacelint/stacked_fault.toml")])
+def test_stacked_rows(path):
+    row = rows.load(path, TEMPLATE)
+    for rule in RULES:
+        verdict, findings, error = judge(row, rule)
+        assert verdict == "PASS", error
+        assert not any(finding.own for finding in findings), rule
+        if rule in ("abutment", "wells"):
+            assert findings == [], rule

@@ -107,7 +107,7 @@ def test_well_width(tmp_path, high, good):
 
 @pytest.mark.parametrize("top, good", [("3.59", True), ("3.585", False)])
 def test_vddl_inside_island(tmp_path, top, good):
-    text = changed(r"^island_band = \[1\.625, 4\.135\]", f"island_band = [1.625, {top}]")
+    text = changed(r"^island_band = \[1\.76, 4\.135\]", f"island_band = [1.76, {top}]")
     loads_or_fails(tmp_path, text, good, "leaves the island band")
 
 
@@ -131,3 +131,33 @@ def test_unknown_layer():
 def test_area_positive(tmp_path):
     with pytest.raises(rules.TemplateError, match="not a positive area"):
         load_text(tmp_path, changed(r"^met1 = 0\.083", "met1 = 0"))
+
+
+# VGND EDGES
+@pytest.mark.parametrize("reach, good", [("0.19", True), ("0.185", False)])
+def test_edge_band_as_wide_as_its_layer(tmp_path, reach, good):
+    text = changed(r"^band = \{ nsdm = 0\.19 \}", f"band = {{ nsdm = {reach} }}")
+    loads_or_fails(tmp_path, text, good, "under half the 0.38 um width")
+
+
+@pytest.mark.parametrize("layer", ["psdm", "lvtn", "hvtp"])
+@pytest.mark.parametrize("keep, good", [("0.19", True), ("0.185", False)])
+def test_edge_keepout_half_the_spacing(tmp_path, layer, keep, good):
+    text = changed(rf"{layer} = 0\.19", f"{layer} = {keep}")
+    loads_or_fails(tmp_path, text, good, f"edges.keepout.{layer} = {keep} is under half the 0.38 um "
+                                         "spacing")
+
+
+def test_edge_layer_unknown(tmp_path):
+    text = changed(r"^band = \{ nsdm = 0\.19 \}", "band = { nokit = 0.19 }")
+    loads_or_fails(tmp_path, text, False, "edges.band layer 'nokit' is not a well or implant layer")
+
+
+def test_edge_layer_with_band_and_keepout(tmp_path):
+    text = changed(r"^band = \{ nsdm = 0\.19 \}", "band = { nsdm = 0.19, psdm = 0.19 }")
+    loads_or_fails(tmp_path, text, False, "both a band and a keep-out")
+
+
+def test_edges_missing(tmp_path):
+    text = changed(r"^keepout = .*$", "")
+    loads_or_fails(tmp_path, text, False, r"\[edges\] has no 'keepout'")

@@ -15,7 +15,7 @@ module inv_lv_x1 (
 
     specify
         // cell_rise and cell_fall [3][3], at 85 ns input slew and 0.0032 pF load
-        (A => Y) = (134.594, 62.8517);
+        (A => Y) = (134.618, 62.8552);
     endspecify
 
 endmodule

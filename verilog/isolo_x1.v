@@ -16,9 +16,9 @@ module isolo_x1 (
 
     specify
         // cell_rise and cell_fall [3][3], at 85 ns input slew and 0.0032 pF load
-        (A => X) = (106.515, 248.265);
+        (A => X) = (106.589, 249.69);
         // cell_rise and cell_fall [3][3], at 85 ns input slew and 0.0032 pF load
-        (SLEEP => X) = (286.704, 240.711);
+        (SLEEP => X) = (286.37, 241.839);
     endspecify
 
 endmodule

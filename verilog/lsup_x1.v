@@ -15,7 +15,7 @@ module lsup_x1 (
 
     specify
         // cell_rise and cell_fall [3][3], at 85 ns input slew and 0.01 pF load
-        (A => X) = (87.0642, 191.915);
+        (A => X) = (87.0502, 191.58);
     endspecify
 
 endmodule
