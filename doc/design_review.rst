@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written. Rows FC-1 and FC-2 are the findings of the review of the first cells, carried in issue 8.
+The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written. Rows FC-1 and FC-2 are the findings of the review of the first cells, carried in issue 8. Rows BP-1 and BP-2 are findings of a probe of the block flow, carried in issue 14.
 
 Each row gives the failing case, the fix, and the test or run that covers it. A row is covered once that test or run exists and passes in CI. Until then it is open, and the part it waits for is named.
 
@@ -104,4 +104,16 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - medium
      - ``python3 -m ifacelint original`` compares every cell whose schematic holds no device with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset. It runs in ``make test`` before pytest.
      - ``tests/test_original.py``, in which a kit tap copied, moved and turned in each orientation fails, a copy with one shape moved by 0.005 um passes, and a missing GDS, kit GDS or boundary gives ERROR
+     - covered
+   * - BP-1
+     - lsup_x1 flipped under inv_lv_x1 breaks lvtn.2 across their shared VGND edge. The lvtn bands lie 0.105 and 0.085 um from the edge, 0.19 um apart. signoff's abutment check samples neighbours above and below and passed, and ifacelint judged only side-by-side junctions, so the routed check would have been the first to fail.
+     - high
+     - The template fixes each layer at a VGND edge: nsdm as a band across the whole width from 0.19 um outside to 0.19 um inside, psdm, lvtn and hvtp at least 0.19 um inside. The VDDL island starts at y = 1.76 um, so the nfets and their lvtn clear the keep-out at full width. The abutment rule judges junctions above and below as well as side by side.
+     - the ``[[fault]]`` lvtn_near_edge, which puts the lvtn of lsup_x1 back at 0.105 um and which signoff's faults check finds caught by ``ifacelint check`` on ``tests/cases/ifacelint/stacked_fault.toml``, the stacked row ``tests/cases/ifacelint/stacked.toml`` in ``tests/test_rows.py``, and the stacked cases of ``tests/test_abutment.py``
+     - covered
+   * - BP-2
+     - The Liberty's default_max_transition was 1.5 ns while the tables reach 1500 ns, so STA took the 113 to 164 ns outputs of inv_lv_x1 and isolo_x1 for slew violations, and the resizer tried to repair them with kit buffers.
+     - medium
+     - default_max_transition is the least of the cells' largest slew indexes.
+     - ``tests/test_liberty_writer.py``, which compares it with the tables of both committed corners, and picks the least of two unequal table ends in both orders
      - covered

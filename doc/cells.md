@@ -2,6 +2,28 @@
 
 The cells sit in the 2.72 um rows of sky130_fd_sc_hd and abut its cells. Every number of the row template is held in `template/sky130_dual.toml`, which the generator in `cellgen/` reads. Low-side cells are double height (site unithddbl), with VGND rails at both edges, VPWR in the middle and VDDL on a met2 bar at y = 3.45 um.
 
+## Neighbours above and below
+
+A double-height cell has VGND at both edges, so the rows above and below meet it at a VGND edge, in any of the four orientations that SYMMETRY X Y allows. Every sky130_fd_sc_hd cell carries nsdm across its whole width from 0.19 um below its VGND edge to 0.19 um above it, and keeps psdm and hvtp at least 0.19 um off that edge. Our cells meet the same edge, as `[edges]` in the template fixes.
+
+| Layer | At each VGND edge |
+|---|---|
+| nsdm | a band across the whole width, from 0.19 um outside the edge to 0.19 um inside |
+| psdm, lvtn, hvtp | at least 0.19 um inside the edge, half of psd.2, lvtn.2 and hvtp.2 |
+
+Two stacked cells then share one nsdm band at any offset, and their psdm, lvtn and hvtp stay the full 0.38 um apart. The frame of a low-side cell and tap_dw draw the nsdm band, and `tests/test_cellgen.py` checks every generated cell against the table.
+
+Up to commit ff43bbf the lvtn over the nfets came within 0.085 um of the lower edge in inv_lv_x1 and isolo_x1 and within 0.105 um in lsup_x1, so two of these cells stacked edge to edge broke lvtn.2. A probe of the block flow found it with lsup_x1 flipped under inv_lv_x1. To keep the lvtn 0.19 um off the edge without narrowing the 1.02 um nfet fingers, the VDDL island now starts at y = 1.76 um instead of 1.625 um, and the devices below it moved up 0.135 um with it. No cell grew. In lsup_x1 the contact of ab on the gate of XMN2 and the diode XMN6 moved up as well, to keep their spacings to the raised nfets.
+
+`tests/cases/ifacelint/stacked.toml`, written by `tests/cases/ifacelint/stacked.py`, holds every ordered pair of inv_lv_x1, lsup_x1 and isolo_x1 in every orientation once, in one column of 145 cells, and each of the three cells in each orientation under and over rows of sky130_fd_sc_hd cells. `ifacelint check` finds nothing on our cells there, and its abutment rule now judges junctions above and below as it judges those side by side. The same row, written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes, gave these markers.
+
+| Cells | lvtn.2 | nwell.1 | other |
+|---|---|---|---|
+| commit ff43bbf | 36 | 5 | 0 |
+| commit bb4babf | 0 | 5 | 0 |
+
+The nwell.1 markers are the frame wells of the cells in the column, which have no neighbour beside them. This is finding BR-1 of "Design review of the plan", which the block's endcaps are to resolve, and not a matter of stacking.
+
 ## tap_dw
 
 tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site wide (0.46 um by 2.72 um) and is the tap cell of the library.
@@ -11,7 +33,7 @@ tap_dw ties the row's n-well to VPWR and the substrate to VGND. It is one site w
 | VPWR | met1 | inout | power |
 | VGND | met1 | inout | ground |
 
-Like every sky130_fd_sc_hd cell, tap_dw carries hvtp from y = 1.25 to 2.72 um across its whole width. Without it a tap_dw left a hole in the kit cells' hvtp, and two tap_dw one site apart in rows that share VPWR (as a checkerboard of taps places them) made the kit cells' hvtp meet corner to corner. `ifacelint check` found this at the side-by-side junctions. The row that `ifacelint.row` builds, written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes, gave two hvtp.1 errors with tap_dw as it was at commit cc08015 and none at commit 0249c0a (`tests/test_rows.py::test_taps_in_a_checkerboard_among_kit_cells` holds the row). The kit's tap also carries nsdm about its VGND edge and psdm about its VPWR edge. tap_dw does not, because beside the frame of a low-side cell, which has neither, those strips are pieces of 0.175 um2, under the 0.265 um2 of nsd.10a and psd.10b.
+Like every sky130_fd_sc_hd cell, tap_dw carries hvtp from y = 1.25 to 2.72 um across its whole width. Without it a tap_dw left a hole in the kit cells' hvtp, and two tap_dw one site apart in rows that share VPWR (as a checkerboard of taps places them) made the kit cells' hvtp meet corner to corner. `ifacelint check` found this at the side-by-side junctions. The row that `ifacelint.row` builds, written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes, gave two hvtp.1 errors with tap_dw as it was at commit cc08015 and none at commit 0249c0a (`tests/test_rows.py::test_taps_in_a_checkerboard_among_kit_cells` holds the row). The kit's tap also carries nsdm about its VGND edge and psdm about its VPWR edge. tap_dw carries the nsdm band about its VGND edge, as every cell of ours does. It carries no psdm about VPWR, because beside the frame of a low-side cell, whose n-tap holds nsdm there, that strip would be a piece of 0.175 um2, under the 0.265 um2 of psd.10b.
 
 signoff's original check leaves out cells that hold no device, so it does not judge tap_dw. `python3 -m ifacelint original signoff/cells.toml` compares every such cell with each sky130_fd_sc_hd cell of the same size in diff, tap, poly, li1 and met1, in all eight orientations and at any offset, and fails the cell if all five layers are equal.
 
@@ -68,16 +90,16 @@ The benches drive A from an inv_lv_x1 on the same VDDL and load X with 10 fF.
 | X settled with A high, of VPWR | 1.000 | 1.000 | at least 0.9 |
 | X settled with A low, of VPWR | 2.5e-7 | 2.4e-8 | at most 0.1 |
 | X with A high, 30 mismatch samples, worst | 1.000 | | at least 0.9 |
-| X with A low, 30 mismatch samples, worst | 4.0e-7 | | at most 0.1 |
-| delay, A rising | 101.0 ns | 414.3 ns | at most 100 ns, not met |
-| delay, A falling | 143.1 ns | 338.2 ns | at most 100 ns, not met |
+| X with A low, 30 mismatch samples, worst | 6.2e-7 | | at most 0.1 |
+| delay, A rising | 101.0 ns | 414.5 ns | at most 100 ns, not met |
+| delay, A falling | 142.7 ns | 337.7 ns | at most 100 ns, not met |
 | static power, A high | 0.371 nW | 0.028 nW | at most 10 nW |
 | static power, A low | 0.901 nW | 0.055 nW | at most 10 nW |
 | lowest VDDL | 0.328 V | 0.369 V | at most 0.4 V |
 | X with VDDL off, worst case, of VPWR | 2.0e-4 | 8.8e-5 | at most 0.1 |
 | area | 40.04 um2 | | at most 35.03 um2, not met |
 
-These figures are the spec and goals checks of `signoff run signoff/cells.toml` at commit e6e3fd6, on the netlist that `signoff extract` writes. The stretch rows are not met either: the lowest VDDL is above 0.25 V, the delays above 10 ns, and the static power with A high above 8.45 pW. The comparison with the kit's level shifters is in `reports/lsup_x1.md`.
+These figures are the spec and goals checks of `signoff run signoff/cells.toml` at commit bb4babf, on the netlist that `signoff extract` writes. The stretch rows are not met either: the lowest VDDL is above 0.25 V, the delays above 10 ns, and the static power with A high above 8.45 pW. The comparison with the kit's level shifters is in `reports/lsup_x1.md`.
 
 ## isolo_x1
 
@@ -134,6 +156,8 @@ A and Y of inv_lv_x1 take VDDL as their related power pin, and VDDL is the cell'
 
 lsup_x1 is written as a level shifter (`is_level_shifter`, `level_shifter_type : LH`). A takes VDDL as its related power pin and `input_signal_level`, X takes VPWR, and both supplies are primary power.
 
+`default_max_transition` is the least of the cells' largest slew indexes, 1500 ns, so STA takes no output of our cells for a slew violation while it stays inside the tables. A block must keep every slew at a pin of our cells within 1500 ns. Where X of lsup_x1 drives sky130_fd_sc_hd inputs, the kit's Liberty sets the limit, a default of 1.5 ns. X falls in 1.67 ns into 10 fF at our ss corner with an 85 ns input edge, so at that corner lsup_x1 must drive less than 10 fF. Up to commit ff43bbf the default was 1.5 ns, and a probe of the block flow found STA taking the 113 to 164 ns outputs of inv_lv_x1 and isolo_x1 at tt for violations, which the resizer tried to repair with kit buffers.
+
 tap_dw is written to Liberty as a physical cell with its area and the pg_pins VPWR and VGND, marked `dont_use` and `dont_touch`. signoff's liberty check and OpenSTA accept it.
 
 ### inv_lv_x1
@@ -146,11 +170,11 @@ The index points follow the nets that a low-side cell drives in the block. Loads
 | delay, A falling to Y rising | 134.6 ns | 345.8 ns |
 | slew, Y falling | 16.0 ns | 31.0 ns |
 | slew, Y rising | 94.3 ns | 317.6 ns |
-| input capacitance of A | 3.25 fF | 3.15 fF |
+| input capacitance of A | 3.25 fF | 3.14 fF |
 | leakage, A low / A high | 0.55 / 1.44 pW | 0.11 / 0.13 pW |
-| internal energy, Y rising / Y falling | 0.582 / -0.038 fJ | 0.611 / -0.013 fJ |
+| internal energy, Y rising / Y falling | 0.585 / -0.040 fJ | 0.613 / -0.014 fJ |
 
-These are the Liberty entries written by `python3 -m characterise --out build tap_dw inv_lv_x1` at commit 2bc4a7b. In `signoff run signoff/cells.toml` on the same tree, the arcs check simulated each table again at one grid point and at the bends it found. Every delay and slew agreed within 5% or 2 ps, and capacitance, leakage and energy within its factor of 1.35. The Y-falling energy is slightly negative, as are the falling entries of the kit's own inverters.
+These are the Liberty entries written by `make characterise` at commit bb4babf. In `signoff run signoff/cells.toml` on the same tree, the arcs check simulated each table again at one grid point and at the bends it found. Every delay and slew agreed within 5% or 2 ps, and capacitance, leakage and energy within its factor of 1.35. The Y-falling energy is slightly negative, as are the falling entries of the kit's own inverters.
 
 ### lsup_x1
 
@@ -158,15 +182,15 @@ Input slews are those of inv_lv_x1, whose edges drive A. Loads run from 1 fF, ab
 
 | Figure at 85 ns input slew and 10 fF | tt | ss |
 |---|---|---|
-| delay, A rising to X rising | 87.1 ns | 232.3 ns |
-| delay, A falling to X falling | 191.9 ns | 392.8 ns |
+| delay, A rising to X rising | 87.1 ns | 232.1 ns |
+| delay, A falling to X falling | 191.6 ns | 392.1 ns |
 | slew, X rising | 0.42 ns | 1.47 ns |
 | slew, X falling | 0.74 ns | 1.67 ns |
 | input capacitance of A | 2.82 fF | 2.68 fF |
 | leakage, A low / A high | 0.901 / 0.371 nW | 0.055 / 0.028 nW |
-| internal energy, X rising / X falling | 101 / 602 fJ | 84 / 212 fJ |
+| internal energy, X rising / X falling | 101 / 600 fJ | 83 / 211 fJ |
 
-These are the Liberty entries written by `python3 -m characterise --out build tap_dw inv_lv_x1 lsup_x1` at commit 367542f, which signoff's rebuilt check found equal to a fresh build in the CI run at commit e6e3fd6. The bench drives A from inv_lv_x1, whose edges are no straight ramps. Its falling edge is much faster than 85 ns, and its rising edge slows near the top, where XMN1 starts to conduct, so the tables are slower than the bench on the falling edge and faster on the rising one. The falling edge draws most of the energy, because XMN2 fights the mirror until n1 has risen and turned XMP3 off. In the arcs check of that CI run every delay and slew of lsup_x1 that signoff simulated again agreed within its 5%.
+These are the Liberty entries written by `make characterise` at commit bb4babf, where signoff's rebuilt check found them equal to a fresh build. The bench drives A from inv_lv_x1, whose edges are no straight ramps. Its falling edge is much faster than 85 ns, and its rising edge slows near the top, where XMN1 starts to conduct, so the tables are slower than the bench on the falling edge and faster on the rising one. The falling edge draws most of the energy, because XMN2 fights the mirror until n1 has risen and turned XMP3 off. In the arcs check of that run every delay and slew of lsup_x1 that signoff simulated again agreed within its 5%.
 
 ### isolo_x1
 
@@ -176,24 +200,24 @@ isolo_x1 is written as an isolation cell (`is_isolation_cell`). SLEEP carries `i
 
 | Figure at 85 ns input slew and 3.2 fF | tt | ss |
 |---|---|---|
-| delay, A rising to X rising | 106.5 ns | 450.2 ns |
-| delay, A falling to X falling | 248.3 ns | 692.7 ns |
-| delay, SLEEP falling to X rising | 286.7 ns | 871.7 ns |
-| delay, SLEEP rising to X falling | 240.7 ns | 697.2 ns |
-| slew, X rising / X falling | 102.6 / 35.7 ns | 345.5 / 114.9 ns |
-| input capacitance of A, at 1.8 V and 1.62 V swing | 2.13 fF | 2.07 fF |
-| input capacitance of SLEEP | 2.67 fF | 2.61 fF |
+| delay, A rising to X rising | 106.6 ns | 450.5 ns |
+| delay, A falling to X falling | 249.7 ns | 697.8 ns |
+| delay, SLEEP falling to X rising | 286.4 ns | 870.7 ns |
+| delay, SLEEP rising to X falling | 241.8 ns | 701.1 ns |
+| slew, X rising / X falling | 102.3 / 35.8 ns | 344.7 / 115.3 ns |
+| input capacitance of A, at 1.8 V and 1.62 V swing | 2.15 fF | 2.09 fF |
+| input capacitance of SLEEP | 2.68 fF | 2.62 fF |
 | leakage, lowest / highest state | 1.95 / 3.15 pW | 0.23 / 0.31 pW |
 
-These are the Liberty entries written by `make characterise` at commit afef132, where the arcs check of `signoff run signoff/cells.toml` passed all 90 items. A falling takes longer than A rising because A must fall most of the way from 1.8 V before XMP1 conducts, and X then falls behind n1, which a 0.42 um pfet raises. Both SLEEP edges pass two stages, one of them a pfet pull-up.
+These are the Liberty entries written by `make characterise` at commit bb4babf, where the arcs check of `signoff run signoff/cells.toml` passed all 90 items. A falling takes longer than A rising because A must fall most of the way from 1.8 V before XMP1 conducts, and X then falls behind n1, which a 0.42 um pfet raises. Both SLEEP edges pass two stages, one of them a pfet pull-up.
 
 ## Notes
 
-- The nfet fingers are 1.02 um wide rather than the single 1.6 um device of the plan's study, because two narrow fingers are weaker than one wide device of the same total width. Room for them was made by starting the island at y = 1.625 um instead of 1.305 um, which also keeps every gate end cap 0.105 um off the VGND edge.
+- The nfet fingers are 1.02 um wide rather than the single 1.6 um device of the plan's study, because two narrow fingers are weaker than one wide device of the same total width. Room for them was made by starting the island at y = 1.76 um instead of 1.305 um, which also keeps their lvtn 0.22 um and every gate end cap 0.27 um off the VGND edge.
 - Y rises from VDDL through a pfet in subthreshold. In signoff's logic run at ss with 200 ns steps, Y had reached only 0.19 V 180 ns after A fell, so the logic check is given 1 us per step.
 - lsup_x1 misses the 100 ns delay rows at both corners. At ss, inv_lv_x1 raises A through its 0.42 um pfet in subthreshold, and XMN1 conducts only near the top of that edge. The falling edge waits for the mirror to raise n1 and turn XMP3 off. In a trial outside the project's runs, on the extracted lsup_x1 behind the schematic of inv_lv_x1, a 2 um XMN2 made the tt fall faster and the ss rise slower. It was not taken, because the study keeps the size whose slower edge at ss is fastest, and neither size meets the rows at ss.
 - lsup_x1 is 16 sites against the 14 of the area goal. XMP7 (l = 2 um) and the Wilson mirror need the width of the VPWR well, which must start 1.27 um from the island. 15 sites would need most of the cell redrawn with 0.01 to 0.1 um to spare.
 - With VDDL off, det rises only to the source follower's level, about 1.4 V at tt, so XMP5 of the NOR is not fully off and the cell draws some current from VPWR. No bench measures it and the specification does not bound it.
 - Magic's rules keep a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a), against 0.19 um from n-diffusion (licon.14). isolo_x1 is the first cell with a gate contact beside a pfet, so the template holds both spacings.
-- isolo_x1 carries an nsdm band along its lower edge between the corner p-taps, as lsup_x1 does. Without it, signoff's abutment check found an nsdm.1 violation with lsup_x1 stacked below at an offset of 9 sites.
+- isolo_x1 carries an nsdm band along its lower edge between the corner p-taps, as lsup_x1 does. Without it, signoff's abutment check found an nsdm.1 violation with lsup_x1 stacked below at an offset of 9 sites. The frame's band across the whole width about both VGND edges now covers this case for every cell.
 - The upper substrate band of isolo_x1 holds no device. All nine devices fit in the lower band and the island. The width is set by the island, 1.53 um for two pfet gates in a row, and its 1.27 um spacing to the frame wells on both sides.
