@@ -77,3 +77,36 @@ def test_readme_shows_the_example_output():
     readme = Path("README.md").read_text()
     assert verdict == "PASS"
     assert "\n".join(lines) in readme
+
+
+# KIT CELLS AT THEIR VGND EDGE
+def test_kit_cells_meet_the_edge_table():
+    """Every single-height sky130_fd_sc_hd cell follows the template's VGND edge, so that it
+    may sit above or below any of our cells."""
+    layout = db.Layout()
+    layout.read(str(rows.expand(rows.DEFAULT_LIBRARIES[1]["gds"])))
+    edges = TEMPLATE["edges"]
+    layers = {name: layout.find_layer(*TEMPLATE.layer(name))
+              for name in list(edges["band"]) + list(edges["keepout"])}
+    boundary = layout.find_layer(*TEMPLATE.layer(TEMPLATE["boundary"]["layer"]))
+    height = round(TEMPLATE.site("unithd")["height"] * 1000)
+    judged, departures = 0, []
+    for cell in layout.each_cell():
+        box = db.Region(cell.begin_shapes_rec(boundary)).bbox()
+        if not cell.name.startswith(rows.KIT) or box.empty() or box.height() != height:
+            continue
+        judged += 1
+        shapes = {name: db.Region(cell.begin_shapes_rec(index)).merged()
+                  for name, index in layers.items() if index is not None}
+        for name, reach in edges["band"].items():
+            strip = db.Region(db.Box(box.left, -round(reach * 1000), box.right,
+                                     round(reach * 1000)))
+            if not (strip - shapes.get(name, db.Region())).is_empty():
+                departures.append(f"{cell.name}: {name} band")
+        for name, keep in edges["keepout"].items():
+            near = db.Region(db.Box(box.left - 1000, -round(keep * 1000) + 1, box.right + 1000,
+                                    round(keep * 1000) - 1))
+            if not (near & shapes.get(name, db.Region())).is_empty():
+                departures.append(f"{cell.name}: {name} within {keep} um")
+    assert judged > 400
+    assert departures == []

@@ -13,6 +13,7 @@ POOL = ["inv_1", "nand2_1", "dfxtp_1", "nor2_1", "decap_3", "conb_1", "mux2_1", 
         "a21oi_1", "buf_1", "o21ai_0", "xor2_1", "clkbuf_1", "lpflow_isobufsrc_1", "dlxtp_1",
         "einvp_1", "fill_2"]
 GAP = 4                    # empty sites between the column and the kit bands
+SHIFT = 5                  # sites between stacked cells of the second column, in turn
 
 
 def kit_sites():
@@ -47,6 +48,11 @@ def kit_row(width, start, sites):
     return [KIT + name for name in cells], turn
 
 
+def entry_sites(entry, sites):
+    name = entry.split()[0]
+    return SITES[name] if name in SITES else sites[name.removeprefix(KIT)]
+
+
 def main():
     sites = kit_sites()
     stack = column()
@@ -73,9 +79,19 @@ def main():
     top, _ = kit_row(widest, turn, sites)
     rows[4 * band] += top
 
+    # OWN CELLS STACKED AT OFFSETS
+    # The second column moves each cell by SHIFT sites more than the one below,
+    # modulo 11, so that stacked cells meet 5 sites to the right or 6 to the left.
+    start = 2 * (widest + GAP)
+    for index, (cell, orient) in enumerate(stack):
+        entries = rows[2 * index]
+        used = sum(entry if isinstance(entry, int) else entry_sites(entry, sites) for entry in entries)
+        entries += [start + SHIFT * index % 11 - used, f"{cell} {orient}"]
+
     print("# Written by tests/cases/ifacelint/stacked.py. Left, every ordered pair of our")
-    print("# double-height cells in every orientation, stacked one above the other; right,")
-    print("# each of them in each orientation under and over rows of sky130_fd_sc_hd cells.")
+    print("# double-height cells in every orientation, stacked one above the other; in the")
+    print("# middle, each of them in each orientation under and over rows of")
+    print("# sky130_fd_sc_hd cells; right, the pairs of the left column again at offsets.")
     for entries in rows:
         while len(entries) > 1 and isinstance(entries[-1], int):
             entries.pop()
