@@ -15,12 +15,14 @@ Two stacked cells then share one nsdm band at any offset, and their psdm, lvtn a
 
 Up to commit ff43bbf the lvtn over the nfets came within 0.085 um of the lower edge in inv_lv_x1 and isolo_x1 and within 0.105 um in lsup_x1, so two of these cells stacked edge to edge broke lvtn.2. A probe of the block flow found it with lsup_x1 flipped under inv_lv_x1. To keep the lvtn 0.19 um off the edge without narrowing the 1.02 um nfet fingers, the VDDL island now starts at y = 1.76 um instead of 1.625 um, and the devices below it moved up 0.135 um with it. No cell grew. In lsup_x1 the contact of ab on the gate of XMN2 and the diode XMN6 moved up as well, to keep their spacings to the raised nfets.
 
-`tests/cases/ifacelint/stacked.toml`, written by `tests/cases/ifacelint/stacked.py`, holds every ordered pair of inv_lv_x1, lsup_x1 and isolo_x1 in every orientation once, in one column of 145 cells, and each of the three cells in each orientation under and over rows of sky130_fd_sc_hd cells. `ifacelint check` finds nothing on our cells there, and its abutment rule now judges junctions above and below as it judges those side by side. The same row, written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes, gave these markers.
+`tests/cases/ifacelint/stacked.toml`, written by `tests/cases/ifacelint/stacked.py`, holds every ordered pair of inv_lv_x1, lsup_x1 and isolo_x1 in every orientation once, in a column of 145 cells, the same pairs again in a second column where each cell sits 5 sites right or 6 sites left of the one below, and each of the three cells in each orientation under and over rows of sky130_fd_sc_hd cells. `tests/test_kit_rows.py` checks that all 430 single-height sky130_fd_sc_hd cells meet the table above at their VGND edge. The abutment rule of `ifacelint check` judges junctions above and below as it judges those side by side. The same row was written to GDS and run through the copy of the kit's KLayout deck with its front-end rules that `python3 -m ifacelint.speed` makes.
 
-| Cells | lvtn.2 | nwell.1 | other |
-|---|---|---|---|
-| commit ff43bbf | 36 | 5 | 0 |
-| commit bb4babf | 0 | 5 | 0 |
+| Cells | Deck, lvtn.2 | Deck, nwell.1 | Deck, other | ifacelint, on our cells |
+|---|---|---|---|---|
+| commit ff43bbf | 61 | 5 | 0 | 59 lvtn gaps |
+| commit bb4babf | 0 | 5 | 0 | none |
+
+On the cells of commit ff43bbf the deck's 61 lvtn.2 markers and the 59 findings of ifacelint lie at the same 59 junctions. Where two lvtn bands meet only corner to corner, the deck marks the corner and the facing edges as two pairs, and ifacelint gives one finding with the corner distance.
 
 The nwell.1 markers are the frame wells of the cells in the column, which have no neighbour beside them. This is finding BR-1 of "Design review of the plan", which the block's endcaps are to resolve, and not a matter of stacking.
 
