@@ -50,13 +50,13 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - high
      - All points of one cell and corner run in one ngspice session, and each transient is sized from the delay of the point before. Every step is timed in CI on 2 cores.
      - the characterisation rows of ``doc/budget.md``, timed in CI on 8 and on 2 cores
-     - covered for inv_lv_x1, lsup_x1 and isolo_x1 (169 s on 8 cores, 274 s on 2, in the CI runs of ``doc/budget.md``, on a machine about 1.2 to 1.4 times slower at ngspice than the one that took 89 s and 184 s). The whole library is an estimate until its cells exist.
+     - covered for inv_lv_x1, lsup_x1 and isolo_x1 (215 s on 8 cores, 334 s on 2, in the CI runs of ``doc/budget.md``, on a machine about 1.2 to 1.4 times slower at ngspice than the one that took 89 s and 184 s). The whole library is an estimate until its cells exist.
    * - DR-7
      - A layout fault rebuilt through ``make`` characterises every cell again, which adds about 38 min per fault on 2 cores.
      - medium
      - ``make views CELLS=...`` rebuilds only the GDS and LEF of the named cells, and every layout fault uses it.
      - the ``[[fault]]`` builds, timed in CI
-     - covered. The three layout faults rebuild only inv_lv_x1 with ``make views lef CELLS=inv_lv_x1``, and signoff's faults check took 7 s on 8 cores and 13 s on 2 in the CI runs of ``doc/budget.md``.
+     - covered. The four layout faults rebuild only the cell they touch with ``make views lef CELLS=...``, inv_lv_x1 or lsup_x1, and signoff's faults check took 10 s on 8 cores and 13 s on 2 in the CI runs of ``doc/budget.md``.
    * - DR-8
      - The VDDL sweep counted an edge only inside the bench window. A plain mirror at ss falls in 1.2 us at 0.4 V and in 40 us at 0.2 V, so a 1 us window reports about 0.42 V and a 100 us window reports below 0.2 V. A fixed-count bisection whose upper end already fails returns that end as the answer.
      - medium

@@ -1,6 +1,6 @@
 # Budget
 
-The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone of commit 8960597 with a copy of shared/ beside it. The first run had the whole machine (8 cores), the second ran under `taskset -c 0,1`.
+The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone of commit e32acfc with a copy of shared/ beside it. The first run had the whole machine (8 cores), the second ran under `taskset -c 0,1`.
 
 ## Steps
 
@@ -8,16 +8,16 @@ The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was time
 |---|---|---|---|
 | install | `pip install -e .` (packages already in pip's reach) | 10 | 11 |
 | build | `python3 -m cellgen` for tap_dw, inv_lv_x1, lsup_x1 and isolo_x1 | 0 | 0 |
-| check | `python3 -m ifacelint check` on the example row | 3 | 3 |
-| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 169 | 274 |
+| check | `python3 -m ifacelint check` on the example row | 4 | 4 |
+| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 215 | 334 |
 | original | `python3 -m ifacelint original`, cells with no device against the kit | 1 | 1 |
-| pytest | 696 tests, ngspice runs and 147 rows of the ifacelint acceptance included | 117 | 119 |
-| signoff run | whole, `signoff/cells.toml`, with its three faults | 46 | 94 |
-| total | `.ci/run` | 347 | 503 |
+| pytest | 747 tests, ngspice runs, 147 rows of the ifacelint acceptance and the stacked rows included | 167 | 156 |
+| signoff run | whole, `signoff/cells.toml`, with its four faults | 55 | 128 |
+| total | `.ci/run` | 453 | 634 |
 
 The install step was measured on a machine whose pip already held the packages. On a new machine the download of ortools, z3-solver and klayout comes on top, and has not been timed here.
 
-The characterisation step took 169 s on 8 cores against 89 s at commit 9b77809, with the same characteriser and the same transient counts. Run alone on a free core of this machine, the isolo_x1 session at ss took 164.5 s for its 219 transients and the lsup_x1 session at ss 86.3 s for 116, against 119.6 s and 71.5 s in the table below, so this machine runs ngspice about 1.2 to 1.4 times slower than the one of the earlier runs.
+The characterisation step took 215 s on 8 cores against 89 s at commit 9b77809, with the same characteriser. After the redraw of issue 14, lsup_x1 runs 106 and 117 transients at tt and ss, against 103 and 116 before, and the other sessions as many as before. Run alone on a free core of this machine, the isolo_x1 session at ss took 164.5 s for its 219 transients and the lsup_x1 session at ss 86.3 s for 116, against 119.6 s and 71.5 s in the table below, so this machine runs ngspice about 1.2 to 1.4 times slower than the one of the earlier runs.
 
 ## Characterisation
 
@@ -38,22 +38,22 @@ The architecture's cell table holds eight cells with signal pins, 20 tables of 4
 
 ## signoff run by check
 
-signoff runs its checks side by side, so these times overlap and do not add up to the total. The figures are those of the runs at commit 8960597.
+signoff runs its checks side by side, so these times overlap and do not add up to the total. The figures are those of the runs at commit e32acfc.
 
 | Check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| drc | 8 | 8 |
-| abutment | 13 | 15 |
-| lvs | 2 | 4 |
-| pex | 2 | 4 |
-| lef | 3 | 3 |
-| original | 2 | 2 |
-| liberty | 3 | 2 |
-| logic | 6 | 13 |
-| arcs | 10 | 20 |
-| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 37 | 80 |
-| faults (three layout faults of inv_lv_x1, each `make views lef CELLS=inv_lv_x1` and `ifacelint check`) | 7 | 13 |
-| lock, rebuilt | 2 | 1 |
+| drc | 10 | 11 |
+| abutment | 16 | 22 |
+| lvs | 3 | 5 |
+| pex | 3 | 5 |
+| lef | 4 | 5 |
+| original | 2 | 4 |
+| liberty | 3 | 3 |
+| logic | 5 | 16 |
+| arcs | 12 | 26 |
+| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 44 | 114 |
+| faults (three layout faults of inv_lv_x1 and one of lsup_x1, each `make views lef CELLS=...` and `ifacelint check`) | 10 | 13 |
+| lock, rebuilt | 1, 2 | 0, 1 |
 
 routed did not run, because the block is not built yet. Its row stands on `signoff/pending`, as does the area goal of lsup_x1, which goals checked and failed.
 
