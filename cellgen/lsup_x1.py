@@ -107,7 +107,7 @@ def build(template):
                   length=1000, vertical=True)
     route.poly_pad(660, 2745, "VPWR", li_along="x")
     cell.rect("poly", 525, 2580, 1000, 2910)
-    cell.rect("nsdm", xmn6[0] - implant, min(nfet_high, xmn6[1]) - implant, xmn6[2] + implant,
+    cell.rect("nsdm", xmn6[0] - implant, nfet_high + implant, xmn6[2] + implant,
               xmn6[3] + implant)
     cell.rect("li1", 475, 2635, 1310, 2830, "VPWR")
     cell.rect("li1", 980, 2635, 1310, 3285, "VPWR")
