@@ -124,6 +124,17 @@ def labels(row):
     return tuple(placement.label for placement in row.placements)
 
 
+def judged_once(row, fails, layer, value, detail):
+    """One finding on both stacked cells where the case fails, none where it passes."""
+    verdict, found = cells.findings(row, RULE)
+    if fails:
+        assert verdict == "FAIL"
+        assert [(finding.layer, finding.value, finding.detail, finding.cells)
+                for finding in found] == [(layer, pytest.approx(value), detail, labels(row))]
+    else:
+        assert verdict == "PASS"
+
+
 @pytest.mark.parametrize("layer, gap, fails", [(layer, round(SPACES[layer] - GRID, 3), True)
                                                for layer in ("lvtn", "hvtp")]
                          + [(layer, SPACES[layer], False) for layer in ("lvtn", "hvtp")])
@@ -133,15 +144,8 @@ def test_gap_across_a_stacked_junction(tmp_path, catalogue_lef, layer, gap, fail
     lower.band(layer, 0, 0, 4.0, cells.DOUBLE_HEIGHT - first)
     upper.band(layer, 0, 0, second, 1.5)
     row = cells.stacked(tmp_path, catalogue_lef, lower, upper)
-    verdict, found = cells.findings(row, RULE)
-    if fails:
-        assert verdict == "FAIL"
-        assert [(finding.layer, finding.value, finding.detail, finding.cells)
-                for finding in found] == [
-            (layer, pytest.approx(gap), f"gap of {gap:.3f} um across the junction, under the "
-                                        f"{SPACES[layer]} um spacing", labels(row))]
-    else:
-        assert verdict == "PASS"
+    judged_once(row, fails, layer, gap, f"gap of {gap:.3f} um across the junction, under the "
+                                        f"{SPACES[layer]} um spacing")
 
 
 # Bottom and top margins of the lvtn pieces on the left and right of each cell. Stacked with
@@ -201,15 +205,8 @@ def test_hvtp_neck_across_a_stacked_junction(tmp_path, catalogue_lef, neck, fail
     upper.box("hvtp", 2.0, 0, 2.0 + neck, 1.0)
     upper.band("hvtp", 0, 0, 1.0, 2.0)
     row = cells.stacked(tmp_path, catalogue_lef, lower, upper)
-    verdict, found = cells.findings(row, RULE)
-    if fails:
-        assert verdict == "FAIL"
-        assert [(finding.layer, finding.value, finding.detail, finding.cells)
-                for finding in found] == [
-            ("hvtp", pytest.approx(neck), f"{neck:.3f} um wide at the junction, under the "
-                                          f"{LIMITS['hvtp'][0]} um width", labels(row))]
-    else:
-        assert verdict == "PASS"
+    judged_once(row, fails, "hvtp", neck, f"{neck:.3f} um wide at the junction, under the "
+                                          f"{LIMITS['hvtp'][0]} um width")
 
 
 @pytest.mark.parametrize("offset, fails", [(10, False), (9, True)], ids=["corner", "one site"])
