@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -euo pipefail -c
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all install views check testcells pinaccess lef extract characterise liberty test clean
+.PHONY: all install views check testcells pinaccess lef extract characterise liberty block test clean
 
 CELLS := tap_dw inv_lv_x1 lsup_x1 isolo_x1
 CONFIG := signoff/cells.toml
@@ -58,10 +58,16 @@ liberty:
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# ROUTED BLOCK
+# aon_bridge goes through OpenROAD-flow-scripts into build/block, with the
+# committed LEF and Liberty and the GDS that views has just built.
+block: views
+	$(call timed,block,$(MAKE) -C block)
+
 # TESTS AND SIGNOFF
 # The pending list is printed first, so that it shows in every run, also
 # one that pytest stops.
-test: all
+test: all block
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	$(call timed,original,python3 -m ifacelint original $(CONFIG))

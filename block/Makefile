@@ -1,12 +1,18 @@
 ROOT := $(abspath ..)
 WORK := $(ROOT)/build/block
 NUM_CORES ?= $(shell nproc)
+FLOW = $(MAKE) -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
+	WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES)
 
-.PHONY: all clean
+.PHONY: all synth clean_synth clean
 all:
 	mkdir -p $(WORK)
-	$(MAKE) -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
-		WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES)
+	$(FLOW)
+
+# The level fault needs the synthesised netlist alone.
+synth clean_synth:
+	mkdir -p $(WORK)
+	$(FLOW) $@
 
 clean:
 	rm -rf $(WORK)
