@@ -71,6 +71,17 @@ def run_sta(corner, results):
     return done.stdout
 
 
+def violations(timing):
+    """Every negative slack, worst first."""
+    found = []
+    for corner, figures in timing.items():
+        setup, hold = figures["worst"]
+        found += [(setup, f"{corner} setup"), (hold, f"{corner} hold")]
+        found += [(path["slack_ns"], f"{corner} through {pin}") for pin, path in figures.items()
+                  if pin != "worst"]
+    return [f"{where} slack {slack:.3f} ns" for slack, where in sorted(found) if slack < 0]
+
+
 # DATABASE FIGURES
 def odb_figures(odb):
     with tempfile.TemporaryDirectory() as folder:
@@ -167,9 +178,13 @@ def main(argv=None):
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(report)
     print(report)
-    return 0
+    late = violations(timing)
+    for line in late:
+        print(f"report: {line}", file=sys.stderr)
+    return 1 if late else 0
 
 
 if __name__ == "__main__":

@@ -109,3 +109,25 @@ def test_flow_time_without_a_run_fails(tmp_path):
     times.write_text("views 1\n")
     with pytest.raises(report.ReportError, match="no block time"):
         report.flow_time(times)
+
+
+# SLACK GATE
+def timing_with(setup_tt, hold_ss):
+    path = {"slack_ns": 5.0}
+    return {"tt": {"worst": (setup_tt, 1.0), "u_event_up/X": path},
+            "ss": {"worst": (2.0, hold_ss), "u_event_up/X": path}}
+
+
+def test_slack_just_met_passes():
+    assert report.violations(timing_with(0.0, 0.0)) == []
+
+
+def test_slack_just_negative_fails():
+    assert report.violations(timing_with(-0.001, 0.0)) == ["tt setup slack -0.001 ns"]
+
+
+@pytest.mark.parametrize("setup, hold", [(-0.2, -0.1), (-0.1, -0.2)])
+def test_worst_slack_comes_first(setup, hold):
+    found = report.violations(timing_with(setup, hold))
+    assert found[0].endswith(f"slack {min(setup, hold):.3f} ns")
+    assert len(found) == 2
