@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ifacelint import check, original, pinaccess
+from ifacelint import check, levels, original, pinaccess
 from ifacelint import template as rules
 
 EXIT = {"PASS": 0, "FAIL": 1, "ERROR": 2}
@@ -26,6 +26,18 @@ def main(argv=None):
     command.add_argument("--report",
                          help="JSON report (default build/ifacelint/ROW.pinaccess.json)")
 
+    # LEVELS
+    command = commands.add_parser("levels",
+                                  help="the supply level of every net of a block's netlist")
+    command.add_argument("netlist", help="structural Verilog, such as an ORFS 6_final.v")
+    command.add_argument("--liberty", action="append", required=True,
+                         help="Liberty file of the corner, once for each library")
+    command.add_argument("--levels", required=True, help="TOML file with the supply of every port")
+    command.add_argument("--top",
+                         help="top module (default the one module that no other instances)")
+    command.add_argument("--report",
+                         help="JSON report (default build/ifacelint/NETLIST.levels.json)")
+
     # ORIGINAL
     command = commands.add_parser("original",
                                   help="compare cells without devices with the kit's cells")
@@ -43,6 +55,12 @@ def main(argv=None):
     if args.command == "pinaccess":
         report = args.report or Path("build/ifacelint") / f"{Path(args.row).stem}.pinaccess.json"
         lines, verdict = pinaccess.run(args.row, args.template, report)
+        print("\n".join(lines))
+        return EXIT[verdict]
+
+    if args.command == "levels":
+        report = args.report or Path("build/ifacelint") / f"{Path(args.netlist).stem}.levels.json"
+        lines, verdict = levels.run(args.netlist, args.liberty, args.levels, args.top, report)
         print("\n".join(lines))
         return EXIT[verdict]
 
