@@ -1,0 +1,3 @@
+[ports]
+event_in = "VDDL"
+event_hi = "VPWR"

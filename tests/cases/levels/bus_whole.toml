@@ -1,0 +1,4 @@
+[ports]
+clk = "VPWR"
+data = "VDDL"
+event_q = "VPWR"

@@ -1,0 +1,4 @@
+[ports]
+clk = "VPWR"
+d = "VPWR"
+event_out = "VDDL"

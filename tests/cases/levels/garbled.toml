@@ -1,0 +1,2 @@
+[ports
+clk = "VPWR"

@@ -1,0 +1,5 @@
+[ports]
+clk = "VPWR"
+d = "VPWR"
+sleep = "VDDL"
+held = "VDDL"

@@ -1,0 +1,5 @@
+[ports]
+clk = "VPWR"
+d = "VPWR"
+data = "VPWR"
+held = "VDDL"

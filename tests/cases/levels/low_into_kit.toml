@@ -1,0 +1,4 @@
+[ports]
+clk = "VPWR"
+event_in = "VDDL"
+event_q = "VPWR"

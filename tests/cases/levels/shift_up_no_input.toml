@@ -1,0 +1,3 @@
+[ports]
+clk = "VPWR"
+event_q = "VPWR"

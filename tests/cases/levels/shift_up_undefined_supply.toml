@@ -1,0 +1,4 @@
+[ports]
+clk = "VPWR"
+event_in = "VDDX"
+event_q = "VPWR"

@@ -1,0 +1,2 @@
+[ports]
+event_hi = "VPWR"
