@@ -1,6 +1,6 @@
 # ifacelint
 
-ifacelint is a Python QA kit for standard-cell libraries, which checks the template rules of a row and exact pin access beyond the kit's own DRC and LVS decks. We prove it on our own dual-supply SKY130 library, with always-on cells on VDDL = 0.5 V that abut sky130_fd_sc_hd cells on VPWR = 1.8 V.
+ifacelint is a Python QA kit for standard-cell libraries, which checks the template rules of a row, exact pin access and the supply levels of a block's netlist beyond the kit's own DRC and LVS decks. We prove it on our own dual-supply SKY130 library, with always-on cells on VDDL = 0.5 V that abut sky130_fd_sc_hd cells on VPWR = 1.8 V.
 
 ## Set-up
 
@@ -90,9 +90,44 @@ The rows of `tests/cases/pinaccess/` solve with no core: each of our cells alone
 
 Findings on the kit's own cells in rows of inv_1, nand2_1, dfxtp_1, fa_1, mux2_1, tapvpwrvgnd_1 and lpflow_lsbuf_lh_isowell_tap_1 are classified in `reports/ifacelint_kit.md`.
 
+## Levels
+
+`ifacelint levels NETLIST --liberty LIB --levels LEVELS.toml` judges the supply level of every net of a block's gate-level netlist, such as ORFS's `1_synth.v` or `6_final.v`. yosys reads the netlist and flattens it, so that an `assign` joins two names of one net. The Liberty files are those of one corner, one `--liberty` for each library. Only their headers and the cells that the netlist uses are parsed, after a check that the braces of the whole file close its library.
+
+A net's driver is at the voltage of its output pin's related_power_pin, found through the cell's pg_pin voltage_name in the voltage_map of the cell's own Liberty, or at the stated level of a block input. A receiver accepts its input_signal_level where it has one, else the voltage of its related_power_pin, and a block output accepts its stated level. Levels are equal within 0.5 mV. A 0.5 V net into a kit cell therefore fails, and so does a VPWR net into a VDDL input that is no isolation or level-shifter data pin. A net with receivers and no driver, an input left open and a constant on an input are findings too, since a constant has no supply and the block must use tie cells. Supply pins in a powered netlist are not signals, and cells with no signal pins (taps, fill, decaps) have nothing to judge.
+
+The levels file holds one table, `[ports]`, which gives every port of the top module a supply that the voltage maps define. A bus takes one entry for all its bits or one for each bit.
+
+```
+[ports]
+clk = "VPWR"
+event_in = "VDDL"
+"data[0]" = "VDDL"
+"data[1]" = "VPWR"
+```
+
+| Verdict | When |
+|---|---|
+| FAIL | a finding touches one of our cells or a block port |
+| PASS | no finding, or findings on kit cells alone, which are listed with `kit` |
+| ERROR | yosys is missing or cannot read the netlist, a file is missing or garbled, the levels file leaves a port out, names a supply that no voltage_map defines or holds an unknown key, a cell is in no Liberty, a pin needs a related_power_pin that it lacks, a net has two drivers, or two Liberty files give one supply two voltages (corners were mixed) |
+
+The exit codes follow `ifacelint check`, and the JSON report goes to `build/ifacelint/NETLIST.levels.json`. A kit buffer between inv_lv_x1 and lsup_x1 fails twice:
+
+```
+$ ifacelint levels tests/cases/levels/kit_between.v --liberty lib/dual_tt_025C_1v80_0v50.lib \
+    --liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+    --levels tests/cases/levels/kit_between.toml
+tests/cases/levels/kit_between.v: 3 instances, 4 nets, 2 ports
+levels FAIL: 2 on own cells, 0 on kit cells
+  levels: net event_n driven by u_inv/Y at 0.500 V (VDDL of inv_lv_x1), received by u_buf/A at 1.800 V (VPWR of sky130_fd_sc_hd__buf_1)
+  levels: net n_3 driven by u_buf/X at 1.800 V (VPWR of sky130_fd_sc_hd__buf_1), received by u_ls/A at 0.500 V (input_signal_level VDDL of lsup_x1)
+IFACELINT FAIL
+```
+
 ## Tools
 
-The machine provides Magic, Netgen, ngspice 45 with its shared library libngspice, KLayout, OpenROAD and the sign-off command `signoff` (see `signoff help`). The characteriser drives libngspice through ctypes, one session per cell and corner. The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
+The machine provides Magic, Netgen, ngspice 45 with its shared library libngspice, KLayout, OpenROAD, Yosys and the sign-off command `signoff` (see `signoff help`). `ifacelint levels` reads netlists with Yosys. The characteriser drives libngspice through ctypes, one session per cell and corner. The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
 
 `signoff run signoff/cells.toml` is the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that all that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -113,7 +148,7 @@ The package is installed in editable mode into the machine's Python 3.11. Its de
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration and the pending list |
 | `reports/` | short reports, each naming the command and commit that made it |
-| `tests/` | pytest suite, with `cases/` for inputs we write (row files in `cases/ifacelint/` and `cases/pinaccess/`), `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
+| `tests/` | pytest suite, with `cases/` for inputs we write (row files in `cases/ifacelint/` and `cases/pinaccess/`, netlists and levels files in `cases/levels/`), `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
 | `doc/` | design review table, datasheet and budgets |
 
 GDS, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
@@ -136,6 +171,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `python3 -m characterise.tap --corner tt` | the tap bench by hand, on the extracted tap_dw with its n-well junction |
 | `ifacelint check ROW` | one verdict per rule on a row file, with a JSON report in `build/ifacelint/` |
 | `ifacelint pinaccess ROW` | an access point for every signal pin of a row file, or the cores of pins that cannot all be served, with a JSON report in `build/ifacelint/` |
+| `ifacelint levels NETLIST --liberty LIB --levels LEVELS.toml` | the supply level of every net of a block's netlist against the level that each receiver accepts, with a JSON report in `build/ifacelint/` |
 | `python3 -m ifacelint original signoff/cells.toml` | compares each cell with no device with the kit's cells of its size, as signoff's original check does not |
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
