@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -euo pipefail -c
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all install views check testcells pinaccess lef extract characterise liberty block test clean
+.PHONY: all install views check testcells pinaccess lef extract characterise liberty block levels-synth levels-routed blockcheck pending test clean
 
 CELLS := tap_dw inv_lv_x1 lsup_x1 isolo_x1
 CONFIG := signoff/cells.toml
@@ -64,12 +64,34 @@ liberty:
 block: views
 	$(call timed,block,$(MAKE) -C block)
 
+# LEVELS
+# The level rule reads the tt Liberty of both libraries, whose supplies agree
+# at 1.80 V. At ss the kit's nearest corner has VPWR at 1.60 V against our 1.62.
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_RESULTS := build/block/results/sky130hd/aon_bridge/base
+LEVELS = python3 -m ifacelint levels --liberty lib/dual_tt_025C_1v80_0v50.lib --liberty $(KIT_LIB) \
+	--levels block/levels.toml --top aon_bridge
+
+levels-synth:
+	$(call timed,levels-synth,$(LEVELS) $(BLOCK_RESULTS)/1_2_yosys.v)
+
+levels-routed:
+	$(call timed,levels-routed,$(LEVELS) $(BLOCK_RESULTS)/6_final.v)
+
+# BLOCK CHECKS
+# The report fails on a negative slack at tt or ss. Its copy in build/ is not
+# committed; reports/aon_bridge.md names the run that made it.
+blockcheck: levels-synth levels-routed
+	$(call timed,blockreport,python3 block/report.py --out build/block/aon_bridge.md > /dev/null)
+
 # TESTS AND SIGNOFF
 # The pending list is printed first, so that it shows in every run, also
-# one that pytest stops.
-test: all block
+# one that a build step stops.
+pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+test: pending all block blockcheck
 	$(call timed,original,python3 -m ifacelint original $(CONFIG))
 	$(call timed,pytest,python3 -m pytest -q tests)
 	@start=$$(date +%s); \
