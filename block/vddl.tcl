@@ -8,6 +8,10 @@ proc vddl_fail { message } {
     error "VDDL: $message"
 }
 
+proc vddl_um { value } {
+    return [format %.3f [expr { double($value) / [[ord::get_db_block] getDefUnits] }]]
+}
+
 proc vddl_bars { block } {
     set bars {}
     foreach inst [$block getInsts] {
@@ -38,7 +42,7 @@ proc vddl_wires { bars } {
         if { [dict exists $wires $base] } {
             lassign [dict get $wires $base] wx1 wy1 wx2 wy2 first
             if { $y1 != $wy1 || $y2 != $wy2 } {
-                vddl_fail "the VDDL bars of $first and $name do not line up in the row pair at y = $base"
+                vddl_fail "the VDDL bars of $first and $name do not line up in the row pair at y = [vddl_um $base] um"
             }
             dict set wires $base [list [expr { min($x1, $wx1) }] $wy1 [expr { max($x2, $wx2) }] $wy2 $first]
         } else {
@@ -54,15 +58,16 @@ proc vddl_strap_x { block wires width } {
     set pitch [$met4 getPitchX]
     set offset [$met4 getOffsetX]
 
-    # Nearest met4 track to the middle of the lowest wire's first cell
+    # Nearest met4 track two pitches into the lowest wire's first cell
     lassign [dict get $wires [lindex [lsort -integer [dict keys $wires]] 0]] x1
     set target [expr { $x1 + 2 * $pitch }]
     set track [expr { $offset + round(double($target - $offset) / $pitch) * $pitch }]
 
     set clearance [expr { 2 * [$met4 getSpacing] + $width }]
+    set die [$block getDieArea]
     foreach step {0 1 -1 2 -2 3 -3} {
         set x [expr { $track + $step * $pitch }]
-        set free 1
+        set free [expr { $x - $width / 2 >= [$die xMin] && $x + $width / 2 <= [$die xMax] }]
         foreach net [$block getNets] {
             if { ![$net isSpecial] } {
                 continue
@@ -82,7 +87,7 @@ proc vddl_strap_x { block wires width } {
             return $x
         }
     }
-    vddl_fail "no free met4 track near x = $track for the strap"
+    vddl_fail "no free met4 track near x = [vddl_um $track] um for the strap"
 }
 
 proc draw_vddl { } {
@@ -98,6 +103,12 @@ proc draw_vddl { } {
     set net [$block findNet VDDL]
     if { $net eq "NULL" } {
         vddl_fail "no VDDL net; pdn.tcl connects the pins"
+    }
+    foreach bar $bars {
+        set name [lindex $bar 5]
+        if { [[[$block findInst $name] findITerm VDDL] getNet] ne $net } {
+            vddl_fail "$name: pin VDDL is not on the VDDL net"
+        }
     }
     $net setSpecial
     $net setSigType POWER

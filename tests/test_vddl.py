@@ -164,7 +164,7 @@ class Run:
     output: Path
 
 
-def run_script(folder, case, connect=True, obstacles=(), extra_lefs=()):
+def run_script(folder, case, connect=True, obstacles=(), extra_lefs=(), bare_net=False):
     openroad = shutil.which("openroad")
     if openroad is None:
         pytest.fail("openroad is not on PATH; block/vddl.tcl cannot be run")
@@ -184,6 +184,8 @@ def run_script(folder, case, connect=True, obstacles=(), extra_lefs=()):
     if connect:
         lines += ["add_global_connection -net VDDL -inst_pattern {.*} -pin_pattern {^VDDL$} -power",
                   "global_connect"]
+    if bare_net:
+        lines.append("odb::dbNet_create [ord::get_db_block] VDDL")
     if obstacles:
         boxes = " ".join("{" + " ".join(map(str, box)) + "}" for box in obstacles)
         lines += ["set block [ord::get_db_block]",
@@ -444,7 +446,7 @@ def test_every_track_taken_fails(tmp_path):
     stripes = [(track - half, y1, track + half, y2)
                for track in range(x1 + MET4_OFFSET, x2, MET4_PITCH)]
     message = refusal(run_script(tmp_path, case, obstacles=stripes))
-    assert re.fullmatch(r"VDDL: no free met4 track near x = \d+ for the strap", message)
+    assert re.fullmatch(r"VDDL: no free met4 track near x = \d+\.\d{3} um for the strap", message)
 
 
 # A VSS wire covers one side of the die up to a distance from the first choice
@@ -463,11 +465,26 @@ def test_strap_search_ends_at_third_track(side, past, tmp_path, cells, lone_stra
     run = run_script(tmp_path, case, obstacles=[obstacle])
 
     if past:
-        assert re.fullmatch(rf"VDDL: no free met4 track near x = {lone_strap} for the strap",
+        assert re.fullmatch(rf"VDDL: no free met4 track near x = {lone_strap / 1000:.3f} um for the strap",
                             refusal(run))
     else:
         x, _ = check_drawing(case, drawn(run), cells)
         assert x == expected
+
+
+def test_strap_stays_inside_the_die(tmp_path):
+    text = (CASES / "alone.def").read_text()
+    text = text.replace("    - tap_0 tap_dw + PLACED ( 0 5440 ) N ;\n", "")
+    text = text.replace("COMPONENTS 3 ;", "COMPONENTS 2 ;")
+    text = text.replace("low_0 inv_lv_x1 + PLACED ( 13800 5440 ) N", "low_0 inv_lv_x1 + PLACED ( 0 5440 ) N")
+    case = tmp_path / "edge.def"
+    case.write_text(text)
+    x1, y1, x2, y2 = die_of(case)
+
+    # Every track inside the die is blocked, and the one at x = -0.46 um stays free.
+    obstacle = (MET4_OFFSET - CLEARANCE + 5, y1, x2, y2)
+    message = refusal(run_script(tmp_path, case, obstacles=[obstacle]))
+    assert message == "VDDL: no free met4 track near x = 2.300 um for the strap"
 
 
 # REFUSALS
@@ -478,7 +495,7 @@ def test_bars_that_do_not_line_up_fail(order, tmp_path, cells):
     assert orients == {"N", "FS"}
     message = refusal(run_script(tmp_path, case))
     assert re.fullmatch(r"VDDL: the VDDL bars of (low_0 and low_1|low_1 and low_0) do not line up "
-                        r"in the row pair at y = 0", message)
+                        r"in the row pair at y = 0.000 um", message)
 
 
 def test_no_low_side_instance_fails(tmp_path, cells):
@@ -490,6 +507,11 @@ def test_no_low_side_instance_fails(tmp_path, cells):
 def test_no_vddl_net_fails(tmp_path):
     message = refusal(run_script(tmp_path, CASES / "alone.def", connect=False))
     assert message.startswith("VDDL: no VDDL net")
+
+
+def test_pins_off_the_vddl_net_fail(tmp_path):
+    message = refusal(run_script(tmp_path, CASES / "alone.def", connect=False, bare_net=True))
+    assert re.fullmatch(r"VDDL: \S+: pin VDDL is not on the VDDL net", message)
 
 
 @pytest.mark.parametrize("name", ["garbled_split", "garbled_met1"])
