@@ -482,7 +482,7 @@ def test_strap_stays_inside_the_die(tmp_path):
     x1, y1, x2, y2 = die_of(case)
 
     # Every track inside the die is blocked, and the one at x = -0.46 um stays free.
-    obstacle = (MET4_OFFSET - CLEARANCE + 5, y1, x2, y2)
+    obstacle = (CLEARANCE - MET4_OFFSET, y1, x2, y2)
     message = refusal(run_script(tmp_path, case, obstacles=[obstacle]))
     assert message == "VDDL: no free met4 track near x = 2.300 um for the strap"
 
