@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1`, `lsup_x1` and `isolo_x1`), building the GDS and LEF of every cell, running `ifacelint check` and `ifacelint pinaccess` on the example row, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` does the same, then runs the originality check of cells with no device, pytest and the sign-off, and prints `signoff/pending`. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
+`make` installs the Python packages and runs the main job on the embedded default library (`tap_dw`, `inv_lv_x1`, `lsup_x1` and `isolo_x1`), building the GDS and LEF of every cell, running `ifacelint check` and `ifacelint pinaccess` on the example row, extracting their netlists and characterising them into Liberty at tt and ss and Verilog models. `make test` prints `signoff/pending`, does the same, places and routes the block aon_bridge and judges its levels and timing, then runs the originality check of cells with no device, pytest and the sign-off. `.ci/run` installs make, patch and git where they are missing, checks for the tools below and runs `make test`.
 
 ## Checking a row
 
@@ -125,6 +125,40 @@ levels FAIL: 2 on own cells, 0 on kit cells
 IFACELINT FAIL
 ```
 
+## The routed block
+
+aon_bridge carries sensor events from the always-on domain into a VPWR counter and a command back. An event on `event_in` passes two inv_lv_x1 and is shifted up by lsup_x1, then synchronised by three sky130_fd_sc_hd flip-flops and counted on its rising edge. The command register drives isolo_x1, which clamps `cmd_out` low while `iso_sleep` is asserted. Every row cell of the library is used, tap_dw as the taps and the endcaps.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `clk` | input | VPWR | clock of the counter and the command register, 20 ns |
+| `rst_n` | input | VPWR | asynchronous reset, active low |
+| `event_in` | input | VDDL | sensor event, asynchronous to `clk` |
+| `iso_sleep` | input | VDDL | clamps `cmd_out` low while asserted |
+| `cmd_load` | input | VPWR | loads `cmd_in` into the command register |
+| `cmd_in` | input | VPWR | command bit |
+| `count[3:0]` | output | VPWR | events counted |
+| `cmd_out` | output | VDDL | command to the always-on domain |
+
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on the sky130hd platform in place, with `block/config.mk`, into `build/block/`. Our committed LEF and tt Liberty and the GDS from `make views` come in through the flow's ADDITIONAL_* variables, and unithddbl through ADDITIONAL_SITES. The steps of our own are:
+
+- `block/dont_touch.tcl` joins the supply pins and then marks our instances and every net on their pins dont_touch, before any repair step, so that no kit buffer or resize reaches a 0.5 V net. Our cells are also dont_use, and the ports are not buffered.
+- `block/tapcell.tcl` places the low-side cells side by side on the first row pair, from the first site after the endcap, and fixes them. tapcell then puts tap_dw every 14 um and at both ends of every row, because a low-side cell's side well is narrower than nwell.1 without a neighbour. The first low-side cell thus stands on the first free site of its rows.
+- `block/pdn.tcl` is the platform's grid with a global connection for VDDL. pdngen draws nothing on VDDL.
+- `block/vddl.tcl` runs after detailed placement. It reads each low-side instance's VDDL pin through odb, draws one met2 wire per row pair from the first to the last low-side cell, and ties the wires through via2 and via3 to a met4 strap that runs to the VDDL pin at the bottom edge of the die. It stops the flow when the bars of one row pair do not line up, a VDDL pin is off the VDDL net or no met4 track is free.
+
+`make blockcheck` judges the levels of the synthesised and the routed netlist with `ifacelint levels` against `block/levels.toml`, and writes `build/block/aon_bridge.md`, which fails on a negative slack at tt or ss. `signoff run` takes the block's DRC and LVS in its routed check. `reports/aon_bridge.md` holds the cells, area, VDDL wires, timing and flow time of one run, with the command and commit that made it.
+
+Timing uses OpenSTA on the routed netlist and the flow's SPEF, at tt with the kit's tt_025C_1v80 and our tt Liberty, and at ss with the kit's ss_100C_1v60, its nearest slow corner, and our ss_025C_1v62_0v50. The temperatures differ at ss (100 C against 25 C). `event_in`, `iso_sleep` and `cmd_out` are asynchronous to `clk`, so `block/constraint.sdc` bounds the paths from and to them at 2 us instead of timing them against the clock.
+
+A picture of the routed block is drawn from its GDS by KLayout:
+
+```
+klayout -zz -r block/picture.py
+```
+
+It writes `build/block/aon_bridge.png`, which is not committed.
+
 ## Tools
 
 The machine provides Magic, Netgen, ngspice 45 with its shared library libngspice, KLayout, OpenROAD, Yosys and the sign-off command `signoff` (see `signoff help`). `ifacelint levels` reads netlists with Yosys. The characteriser drives libngspice through ctypes, one session per cell and corner. The SKY130 kit is read in place from `$PDK_ROOT/sky130A`.
@@ -145,6 +179,7 @@ The package is installed in editable mode into the machine's Python 3.11. Its de
 | `ifacelint/` | the QA kit |
 | `characterise/` | ngspice characteriser, Liberty and Verilog writers, and `cells.toml`, which gives each cell's pins, function and index points |
 | `benches/` | ngspice benches for the specification rows |
+| `block/` | the routed block aon_bridge: RTL, flow configuration, our flow steps, constraints, port levels and its report |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration and the pending list |
 | `reports/` | short reports, each naming the command and commit that made it |
@@ -158,7 +193,9 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages once, builds GDS and LEF of every cell, extracts their netlists and characterises them into `build/lib` and `build/verilog` |
-| `make test` | `make`, then `python3 -m ifacelint original`, pytest and `signoff run signoff/cells.toml`, and prints `signoff/pending` |
+| `make test` | prints `signoff/pending`, then `make`, `make block`, `make blockcheck`, `python3 -m ifacelint original`, pytest and `signoff run signoff/cells.toml` |
+| `make block` | places and routes aon_bridge with OpenROAD-flow-scripts into `build/block/` |
+| `make blockcheck` | the level rule on the block's synthesised and routed netlists, and its timing report in `build/block/aon_bridge.md` |
 | `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
 | `make check` | `ifacelint check` on the example row, `tests/cases/ifacelint/example.toml` |
 | `make pinaccess` | `ifacelint pinaccess` on the example row, after `make testcells`, which builds the test cells of the pin access faults into `build/testcells` |
@@ -176,5 +213,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
 | `python3 -m characterise.isolo_compare` | isolo_x1 beside the kit's lpflow_inputiso0p_1, `reports/isolo_x1.md`, after `make` |
+| `python3 block/report.py` | the block note `reports/aon_bridge.md`, after `make block` |
+| `klayout -zz -r block/picture.py` | a picture of the routed block, `build/block/aon_bridge.png` |
 
 Each step's elapsed time is appended to `build/times.txt`.
