@@ -26,6 +26,12 @@ export PLACE_DENSITY = 0.50
 # Kit buffers on the 0.5 V ports would take VDDL levels into VPWR cells.
 export DONT_BUFFER_PORTS = 1
 
+# FILL
+# The frame wells of a low-side cell rely on their neighbours, so every gap
+# is filled, with decaps where three sites or more are free.
+export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \
+	sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
+
 # OWN STEPS
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)dont_touch.tcl
 export TAPCELL_TCL = $(BLOCK_DIR)tapcell.tcl
