@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written. Rows FC-1 and FC-2 are the findings of the review of the first cells, carried in issue 8. Rows BP-1 and BP-2 are findings of a probe of the block flow, carried in issue 14. Rows BR-2 and BR-4 are findings of "Review of the pin access, block and drive-family plan", carried in issue 15.
+The plan was broken against concrete cases before any design work and fixed where a case failed. Rows DR-1 to DR-10 are the findings of "Design review of the plan". Rows IR-1 to IR-3 are the cases of a second review, carried in issue 5, that hold for the plan as written. Rows FC-1 and FC-2 are the findings of the review of the first cells, carried in issue 8. Rows BP-1 and BP-2 are findings of a probe of the block flow, carried in issue 14. Rows BR-1 to BR-4 are findings of "Review of the pin access, block and drive-family plan", BR-2 and BR-4 carried in issue 15 and BR-1 and BR-3 in issue 16.
 
 Each row gives the failing case, the fix, and the test or run that covers it. A row is covered once that test or run exists and passes in CI. Until then it is open, and the part it waits for is named.
 
@@ -78,9 +78,9 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
    * - IR-1
      - Low-side nets in aon_bridge are slow, so the flow's port buffering and repair can put a 1.8 V sky130_fd_sc_hd buffer on a 0.5 V net. The buffer never sees a valid high and the event is lost. LVS matches the routed netlist, DRC passes, and no ifacelint rule looks at signal levels, so the block signs off with a dead path.
      - high
-     - Low-side nets and instances are set dont_touch, and their ports are not buffered. A new ifacelint rule compares the supply of each driver with the input level that its receivers accept, so that a 0.5 V net reaches VPWR logic only through lsup.
-     - the new rule with a planted fault (a kit buffer on a low-side net), and the block run
-     - open until the routed block is built
+     - Our instances and every net on their pins are set dont_touch before the first repair step, our cells are dont_use, and the ports are not buffered. ``ifacelint levels`` compares the supply of each driver with the level that each receiver accepts, so that a 0.5 V net reaches VPWR logic only through lsup_x1.
+     - the ``[[fault]]`` level_buffer, which puts sky130_fd_sc_hd__buf_1 between inv_lv_x1 and lsup_x1 in the RTL and which signoff's faults check finds caught by ``make levels-synth`` on the synthesised netlist, ``make blockcheck``, in which the synthesised and the routed netlists of aon_bridge pass the rule in every CI run, and ``tests/test_levels.py``
+     - covered
    * - IR-2
      - The powerup bench reads X only with VDDL already at 0 V. When VDDL falls while X is high, A falls with it and both pull-downs turn off. Nothing discharges X, which stays high on its charge, or for good behind a keeper.
      - medium
@@ -117,11 +117,23 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - default_max_transition is the least of the cells' largest slew indexes.
      - ``tests/test_liberty_writer.py``, which compares it with the tables of both committed corners, and picks the least of two unequal table ends in both orders
      - covered
+   * - BR-1
+     - A low-side cell on the first or last site of a row fails nwell.1. Its side well is 0.675 um wide (x = -0.19 to 0.485 um) and relies on a neighbour. The platform's tapcell places no endcap.
+     - high
+     - tapcell places tap_dw as the endcap at both ends of every row, so every row starts and ends with a full-width well.
+     - aon_bridge, whose first low-side cell stands on the first site after the endcap of its row pair, and signoff's routed check, whose KLayout and Magic DRC pass on the routed block in every CI run
+     - covered
    * - BR-2
      - The pin-shrunk fault cannot be built on our cells. Two met1 pads conflict only when their centres are under about 0.5 um apart, while our pins stand at least 0.92 um apart inside a cell and 0.69 um from its edges. Shrinking a pin only removes access points, so the fault gives a core of one pin and never names both, and the mixed case of IR-3 cannot be built either.
      - high
      - The fault and the IR-3 case use the test cell pa_pair, written by ``tests/cases/pinaccess/testcells.py`` and counted as ours, with pins A and B on one li1 track. Our library cells are not redrawn for it.
      - the ``[[fault]]`` pin_shrunk, which shrinks A to one met1 track and which signoff's faults check finds caught by ``ifacelint pinaccess`` on ``tests/cases/pinaccess/pair.toml`` with the core of A and B, the unshrunk row solving in ``tests/test_pinaccess_rows.py``, and the IR-3 test
+     - covered
+   * - BR-3
+     - The level rule never judged block output ports. A command bit taken straight from a dfxtp to a VDDL-level output passes, because the net has no receiving Liberty pin, while the always-on receiver outside sees 1.8 V and a floating input when VPWR is off.
+     - medium
+     - Every block port has a stated level in a levels file, and an output port is judged as a receiver at that level. A port without a stated level is ERROR.
+     - ``tests/test_levels.py``, in which a dfxtp_1 driving a VDDL-level output port fails, levels of unequal drivers and receivers fail in both orders and a port without a level gives ERROR, and ``block/levels.toml``, which states the level of every port of aon_bridge
      - covered
    * - BR-4
      - The lock gained two switching-band rows, so ``signoff lock`` failed on main before any work item started, and the rows fail the spec check until their cells exist.
