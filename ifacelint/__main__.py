@@ -2,10 +2,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from ifacelint import check, original, pinaccess
+from ifacelint import check, original, pinaccess, taps
 from ifacelint import template as rules
 
 EXIT = {"PASS": 0, "FAIL": 1, "ERROR": 2}
+
+
+def libraries(command):
+    command.add_argument("--library", help="TOML file of [[library]] tables that replace the "
+                                           "default libraries of a DEF")
+    command.add_argument("--tech-lef", help="tech LEF that replaces the kit's for a DEF")
 
 
 def main(argv=None):
@@ -14,17 +20,31 @@ def main(argv=None):
 
     # CHECK
     command = commands.add_parser("check", help="one verdict per rule on a row of abutted cells")
-    command.add_argument("row", help="row file, such as tests/cases/ifacelint/example.toml")
+    command.add_argument("row", help="row file, such as tests/cases/ifacelint/example.toml, "
+                                     "or a placed DEF")
     command.add_argument("--template", default=str(rules.DEFAULT), help="rule file of the template")
     command.add_argument("--report", help="JSON report (default build/ifacelint/ROW.json)")
+    libraries(command)
 
     # PIN ACCESS
     command = commands.add_parser("pinaccess",
                                   help="a distinct met1 access point for every signal pin of a row")
-    command.add_argument("row", help="row file, such as tests/cases/ifacelint/example.toml")
+    command.add_argument("row", help="row file, such as tests/cases/ifacelint/example.toml, "
+                                     "or a placed DEF")
     command.add_argument("--template", default=str(rules.DEFAULT), help="rule file of the template")
     command.add_argument("--report",
                          help="JSON report (default build/ifacelint/ROW.pinaccess.json)")
+    libraries(command)
+
+    # TAPS
+    command = commands.add_parser("taps", help="a tap within reach of every placed cell of a DEF")
+    command.add_argument("block", help="placed DEF")
+    command.add_argument("--distance", type=float,
+                         help="um from a cell's centre to the nearer edge of a tap in each of its "
+                              "rows (default [taps] distance of the rule file)")
+    command.add_argument("--template", default=str(rules.DEFAULT), help="rule file of the template")
+    command.add_argument("--report", help="JSON report (default build/ifacelint/BLOCK.taps.json)")
+    libraries(command)
 
     # ORIGINAL
     command = commands.add_parser("original",
@@ -36,13 +56,21 @@ def main(argv=None):
 
     if args.command == "check":
         report = args.report or Path("build/ifacelint") / f"{Path(args.row).stem}.json"
-        lines, verdict = check.run(args.row, args.template, report)
+        lines, verdict = check.run(args.row, args.template, report, args.library, args.tech_lef)
         print("\n".join(lines))
         return EXIT[verdict]
 
     if args.command == "pinaccess":
         report = args.report or Path("build/ifacelint") / f"{Path(args.row).stem}.pinaccess.json"
-        lines, verdict = pinaccess.run(args.row, args.template, report)
+        lines, verdict = pinaccess.run(args.row, args.template, report, args.library,
+                                       args.tech_lef)
+        print("\n".join(lines))
+        return EXIT[verdict]
+
+    if args.command == "taps":
+        report = args.report or Path("build/ifacelint") / f"{Path(args.block).stem}.taps.json"
+        lines, verdict = taps.run(args.block, args.template, report, args.distance, args.library,
+                                  args.tech_lef)
         print("\n".join(lines))
         return EXIT[verdict]
 

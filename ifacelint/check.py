@@ -32,12 +32,13 @@ def summary(rule, verdict, found, error):
     return line
 
 
-def run(row_path, template_path=rules.DEFAULT, report_path=None):
-    """Printed lines and the overall verdict: PASS, FAIL or ERROR."""
+def run(row_path, template_path=rules.DEFAULT, report_path=None, library=None, tech_lef=None):
+    """Printed lines and the overall verdict: PASS, FAIL or ERROR. library and tech_lef replace
+    the default libraries of a DEF."""
     report = {"row": str(row_path), "template": str(template_path), "rules": {}}
     try:
         template = rules.load(template_path)
-        row = rows.load(row_path, template)
+        row = rows.load(row_path, template, library, tech_lef)
     except (rules.TemplateError, rows.RowError) as error:
         lines = [f"{rule} ERROR: {error}" for rule in RULES] + ["IFACELINT ERROR"]
         report["rules"] = {rule: {"verdict": "ERROR", "error": str(error), "findings": []}
@@ -59,7 +60,7 @@ def run(row_path, template_path=rules.DEFAULT, report_path=None):
                                  "findings": [f.as_dict() for f in found]}
     overall = "ERROR" if "ERROR" in verdicts else "FAIL" if "FAIL" in verdicts else "PASS"
     report["placements"] = [{"cell": p.cell, "orient": p.orient, "x": p.x / 1000, "y": p.y / 1000,
-                             "own": p.own} for p in row.placements]
+                             "row": p.row, "own": p.own, "name": p.name} for p in row.placements]
     report["verdict"] = overall
     write(report, report_path)
     return lines + [f"IFACELINT {overall}"], overall

@@ -51,6 +51,10 @@ def finding(row, rule, where, layer, detail, value=None, placements=None):
                    layer, centre.x / 1000, centre.y / 1000, detail, value)
 
 
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
 def um(value):
     return f"{value / 1000:.3f}"
 

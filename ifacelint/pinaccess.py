@@ -1,5 +1,5 @@
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 import z3
@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 from ifacelint import check
 from ifacelint import row as rows
 from ifacelint import template as rules
-from ifacelint.findings import RuleError, crash
+from ifacelint.findings import RuleError, crash, plural
 
 SUPPLY_USES = ("POWER", "GROUND")
 MIRRORED = ("FN", "S")          # orientations that mirror a cell in x
@@ -148,7 +148,9 @@ def shapes(row, placement, entries, layer):
 
 
 def collect(row, template):
-    """Signal pins with their li1 and met1 shapes, and the met1 shapes that block a pad, by net."""
+    """Signal pins with their li1 and met1 shapes, and the met1 shapes that block a pad, by net.
+    A pin takes its net from the DEF where a DEF net connects it, and is a net of its own
+    otherwise."""
     li1, met1 = template["pins"]["layer"], template["rails"]["layer"]
     pins, pin_shapes, blocks = [], [], Index()
     for placement in row.placements:
@@ -158,6 +160,8 @@ def collect(row, template):
         for name, pin in sorted(macro.pins.items()):
             signal = pin.use not in SUPPLY_USES
             net = f"{placement.index}/{name}" if signal else f"{placement.index}/supply"
+            if signal and (placement.index, name) in row.nets:
+                net = f"net {row.nets[(placement.index, name)]}"
             for box in shapes(row, placement, pin.shapes, met1):
                 blocks.add((box.left, box.bottom, box.right, box.top), net)
             if not signal:
@@ -331,7 +335,10 @@ def check_choice(result, chosen, pins):
 
 
 def solve(row, template):
+    # Tracks count from the lower left of the first row, which a DEF places off the origin
     limit = limits(template)
+    limit = replace(limit, li1_x=(limit.li1_x[0] + row.origin[0], limit.li1_x[1]),
+                    met1_y=(limit.met1_y[0] + row.origin[1], limit.met1_y[1]))
     pins, pin_shapes, blocks = collect(row, template)
     found = []
     for pin, boxes in zip(pins, pin_shapes):
@@ -365,10 +372,6 @@ def solve(row, template):
 
 
 # REPORT
-def plural(count, noun):
-    return f"{count} {noun}{'' if count == 1 else 's'}"
-
-
 def core_line(result, number, core):
     pins = [result.pins[p] for p in core]
     text = "; ".join(f"{pin.label} with {plural(result.count(pin.index), 'access point')}"
@@ -382,7 +385,9 @@ def report_dict(result):
         centre = pin.box.center()
         pins.append({"cell": pin.placement.cell, "orient": pin.placement.orient,
                      "cell_x": pin.placement.x / 1000, "cell_y": pin.placement.y / 1000,
-                     "placement": pin.placement.index, "own": pin.own, "pin": pin.name,
+                     "placement": pin.placement.index, "component": pin.placement.name,
+                     "net": pin.net.removeprefix("net ") if pin.net.startswith("net ") else None,
+                     "own": pin.own, "pin": pin.name,
                      "x": centre.x / 1000, "y": centre.y / 1000,
                      "access_points": result.count(pin.index)})
     cores = [{"own": any(result.pins[p].own for p in core),
@@ -393,12 +398,12 @@ def report_dict(result):
                        "z3_checks": result.z3_checks}}
 
 
-def run(row_path, template_path=rules.DEFAULT, report_path=None):
+def run(row_path, template_path=rules.DEFAULT, report_path=None, library=None, tech_lef=None):
     """Printed lines and the verdict: PASS, FAIL or ERROR."""
     report = {"row": str(row_path), "template": str(template_path)}
     try:
         template = rules.load(template_path)
-        row = rows.load(row_path, template)
+        row = rows.load(row_path, template, library, tech_lef)
         result = solve(row, template)
     except (rules.TemplateError, rows.RowError, RuleError) as error:
         return finish(report, report_path, [f"pinaccess ERROR: {error}"], "ERROR", str(error))

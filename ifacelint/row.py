@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ifacelint import deffile
 from ifacelint import lef as lefs
 
 # DEF orientations of a placed cell
@@ -21,6 +22,7 @@ DEFAULT_LIBRARIES = [
 ]
 DEFAULT_TECH_LEF = f"{KIT_ROOT}/techlef/{KIT}__nom.tlef"
 ROW_KEYS = {"library", "tech_lef", "row"}
+LIBRARY_FILE_KEYS = {"library"}
 LIBRARY_KEYS = {"name", "own", "gds", "lef", "prefix"}
 
 
@@ -154,10 +156,12 @@ class Placement:
     y: int
     row: int
     own: bool
+    name: str = ""              # DEF component
 
     @property
     def label(self):
-        return f"{self.cell} at ({self.x / 1000:.3f}, {self.y / 1000:.3f})"
+        where = f"at ({self.x / 1000:.3f}, {self.y / 1000:.3f})"
+        return f"{self.name} ({self.cell}) {where}" if self.name else f"{self.cell} {where}"
 
 
 # ROW
@@ -177,6 +181,8 @@ class Row:
         self.placements = []
         self.lef_error = None
         self.regions = {}
+        self.origin = (0, 0)    # lower left of the first row, nm
+        self.nets = {}          # (placement index, pin): DEF net
 
     # MASTERS
     def library_of(self, cell):
@@ -231,13 +237,13 @@ class Row:
     def box(self, placement):
         return self.trans(placement) * self.masters[placement.cell].footprint
 
-    def place(self, cell, orient, x, y):
+    def place(self, cell, orient, x, y, name=""):
         if orient not in ORIENTATIONS:
             raise RowError(f"{cell}: unknown orientation '{orient}' "
                            f"(one of {' '.join(ORIENTATIONS)})")
         master = self.masters[cell]
-        placement = Placement(len(self.placements), cell, orient, x, y, y // self.row_height,
-                              master.own)
+        placement = Placement(len(self.placements), cell, orient, x, y,
+                              (y - self.origin[1]) // self.row_height, master.own, name)
         self.placements.append(placement)
         self.top.insert(db.CellInstArray(master.cell.cell_index(), self.trans(placement)))
         self.regions.clear()
@@ -364,8 +370,33 @@ def build(template, rows, library_entries=None, tech_lef=None):
     return row
 
 
-def load(path, template):
+def read_libraries(path):
+    """The [[library]] tables of a library file, which replace the defaults for a DEF."""
     path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise RowError(f"{path}: cannot read the library file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RowError(f"{path}: garbled library file: {error}") from None
+    unknown = set(data) - LIBRARY_FILE_KEYS
+    if unknown:
+        raise RowError(f"{path}: unknown keys {sorted(unknown)}")
+    entries = data.get("library")
+    if not isinstance(entries, list) or not entries:
+        raise RowError(f"{path}: no [[library]] tables")
+    return entries
+
+
+def load(path, template, library=None, tech_lef=None):
+    """A Row from a row file, or from a placed DEF where the path ends in .def."""
+    path = Path(path)
+    if path.suffix.lower() == ".def":
+        entries = read_libraries(library) if library is not None else None
+        return load_def(path, template, entries, tech_lef)
+    if library is not None or tech_lef is not None:
+        raise RowError(f"{path}: a row file names its own libraries and tech LEF, so "
+                       f"--library and --tech-lef are for a DEF only")
     try:
         data = tomllib.loads(path.read_text())
     except OSError as error:
@@ -382,3 +413,95 @@ def load(path, template):
     if entries is not None and not isinstance(entries, list):
         raise RowError(f"{path}: library must be a list of [[library]] tables")
     return build(template, read_rows(data, path), entries, tech_lef)
+
+
+# PLACED DEF
+def def_origin(row, design):
+    """Lower left of the lowest unithd row. Every row must start on its site grid, and the
+    unithd rows must alternate N and FS upwards from it, as the rows of a row file do."""
+    first = None
+    for found in design.rows:
+        if found.site not in row.template["site"]:
+            raise RowError(f"{design.path}:{found.line}: ROW {found.name} has site {found.site}, "
+                           f"which the rule file does not define")
+        if found.site == "unithd" and (first is None or (found.y, found.x) < (first.y, first.x)):
+            first = found
+    if first is None:
+        raise RowError(f"{design.path}: no ROW of site unithd")
+
+    for found in design.rows:
+        where = f"{design.path}:{found.line}: ROW {found.name}"
+        offset = found.y - first.y
+        if offset % row.row_height or (found.x - first.x) % row.site_width:
+            raise RowError(f"{where} at ({found.x / 1000:.3f}, {found.y / 1000:.3f}) is off the "
+                           f"site grid of the lowest unithd row at ({first.x / 1000:.3f}, "
+                           f"{first.y / 1000:.3f})")
+        expected = "N" if offset // row.row_height % 2 == 0 else "FS"
+        if found.site == "unithd" and found.orient != expected:
+            raise RowError(f"{where} is {found.orient} where {expected} is due, since unithd rows "
+                           f"alternate N and FS upwards from N at y = {first.y / 1000:.3f}")
+    return first.x, first.y
+
+
+def def_overlaps(row, path):
+    """Footprints that share a unithd row must not overlap."""
+    spans = {}
+    for placement in row.placements:
+        box = row.box(placement)
+        low = (box.bottom - row.origin[1]) // row.row_height
+        high = -(-(box.top - row.origin[1]) // row.row_height)
+        for level in range(low, high):
+            spans.setdefault(level, []).append((box.left, box.right, placement))
+    for level, found in sorted(spans.items()):
+        found.sort(key=lambda span: (span[0], span[1]))
+        for (_, right, first), (left, _, second) in zip(found, found[1:]):
+            if left < right:
+                raise RowError(f"{path}: {second.label} overlaps {first.label} in row {level}")
+
+
+def def_nets(row, design):
+    """Net of each connected pin, by placement index and pin name."""
+    by_name = {placement.name: placement for placement in row.placements}
+    nets = {}
+    for net, pins in design.nets.items():
+        for component, pin in pins:
+            placement = by_name[component]
+            macro = row.masters[placement.cell].macro
+            if macro is not None and pin not in macro.pins:
+                raise RowError(f"{design.path}: net {net} connects {placement.label} pin {pin}, "
+                               f"which its LEF does not hold")
+            key = (placement.index, pin)
+            if key in nets:
+                raise RowError(f"{design.path}: {placement.label} pin {pin} is on nets "
+                               f"{nets[key]} and {net}")
+            nets[key] = net
+    return nets
+
+
+def build_def(template, design, library_entries=None, tech_lef=None):
+    """A Row of the placements of a DEF, each at its location and orientation."""
+    row = Row(template, libraries(library_entries or DEFAULT_LIBRARIES),
+              tech_lef or DEFAULT_TECH_LEF)
+    row.origin = def_origin(row, design)
+    if not design.components:
+        raise RowError(f"{design.path}: COMPONENTS holds no cell")
+    row.load(list(dict.fromkeys(component.cell for component in design.components)))
+
+    die = db.Region(db.Polygon([db.Point(x, y) for x, y in design.die]))
+    for component in design.components:
+        placement = row.place(component.cell, component.orient, component.x, component.y,
+                              component.name)
+        if not (db.Region(row.box(placement)) - die).is_empty():
+            raise RowError(f"{design.path}:{component.line}: {placement.label} reaches outside "
+                           f"the DIEAREA")
+    def_overlaps(row, design.path)
+    row.nets = def_nets(row, design)
+    return row
+
+
+def load_def(path, template, library_entries=None, tech_lef=None):
+    try:
+        design = deffile.read(path)
+    except deffile.DefError as error:
+        raise RowError(str(error)) from None
+    return build_def(template, design, library_entries, tech_lef)

@@ -25,6 +25,7 @@ REQUIRED = {
     "lef": ["symmetry", "classes", "metals"],
     "areas": [],
     "pinaccess": ["conflicts", "seed", "cores"],
+    "taps": ["distance"],
 }
 
 # SPECIFICATION LIMITS
@@ -172,6 +173,13 @@ def _check(data, path):
         if not isinstance(value, int) or isinstance(value, bool) or value < least:
             raise TemplateError(f"{path}: pinaccess.{key} = {value!r} is not a whole count "
                                 f"of at least {least}")
+
+    # TAP DISTANCE
+    distance = data["taps"]["distance"]
+    if isinstance(distance, bool) or not isinstance(distance, (int, float)) \
+            or not math.isfinite(distance) or distance <= 0 or not _on_grid(distance, grid):
+        raise TemplateError(f"{path}: taps.distance = {distance!r} is not a positive length on "
+                            f"the {grid} um grid")
 
     # THRESHOLD LAYERS
     for name in data["threshold"]["layers"]:

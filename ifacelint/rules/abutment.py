@@ -19,9 +19,14 @@ def rail_nets(row):
     return nets
 
 
+def edge_net(row, nets, y):
+    return nets[(y - row.origin[1]) // row.row_height % 2]
+
+
 def rail_edges(row, placement):
     box = row.box(placement)
-    return range(-(-box.bottom // row.row_height) * row.row_height, box.top + 1, row.row_height)
+    base, height = row.origin[1], row.row_height
+    return range(base - (base - box.bottom) // height * height, box.top + 1, height)
 
 
 def rails(row):
@@ -41,7 +46,7 @@ def rails(row):
     for y, band in sorted(spans.items()):
         for gap in (band.merged() - metal).each():
             found.append(finding(row, RULE, gap.bbox(), layer,
-                                 f"{nets[y // row.row_height % 2]} rail broken over "
+                                 f"{edge_net(row, nets, y)} rail broken over "
                                  f"{um(gap.bbox().width())} um"))
 
     # NET OF EACH RAIL
@@ -56,7 +61,7 @@ def rails(row):
             if key not in carried:
                 carried[key] = common.names_over(row, master, layer, line)
             names = carried[key]
-            expected = nets[y // row.row_height % 2]
+            expected = edge_net(row, nets, y)
             if expected not in names:
                 on_rail = " and ".join(sorted(names)) or f"no named {layer}"
                 found.append(finding(row, RULE, db.Point(box.center().x, y), layer,

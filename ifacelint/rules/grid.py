@@ -69,7 +69,8 @@ def boundary(row, placement, count):
 def origins(row):
     found = []
     for placement in row.placements:
-        if placement.x % row.site_width or placement.y % row.row_height:
+        x, y = placement.x - row.origin[0], placement.y - row.origin[1]
+        if x % row.site_width or y % row.row_height:
             found.append(finding(row, RULE, db.Point(placement.x, placement.y),
                                  row.template["boundary"]["layer"],
                                  "placed off the site grid", placements=[placement]))

@@ -59,6 +59,17 @@ lef PASS: 0 on own cells, 7 on kit cells
 IFACELINT PASS
 ```
 
+A placed DEF can stand in for a row file, as in `ifacelint check tests/fixtures/block/3_place.def`. Each component keeps the DEF's location and orientation (N, FN, S or FS), and rows are counted from the lowest unithd ROW, above which the unithd rows must alternate N and FS. A reader of our own takes DIEAREA, ROW, COMPONENTS and NETS. A statement in them that does not parse, a section whose count differs from its entries, a cell outside the die and two cells that overlap are ERROR. Routed wires and special nets are not read. The libraries are the defaults above, and `--library FILE` (a TOML file of `[[library]]` tables) and `--tech-lef FILE` replace them. On the routed and filled aon_bridge, `tests/fixtures/block/6_final.def`, every rule passes with no finding on our cells. On `3_place.def`, before fill, abutment and wells fail on tap_dw, which is a listed miss in `tests/test_def.py`. Two tap_dw stacked across a VGND edge with empty sites beside them leave an nsdm piece of 0.175 um2, and tap_dw wells stand 0.08 to 1.0 um from kit wells across empty sites.
+
+`ifacelint taps BLOCK.def` checks tap spacing after placement. A tap is a cell of LEF class CORE WELLTAP. Every other placed cell that holds diffusion needs a tap in each unithd row it spans, with the tap's nearer edge no further from the cell's centre than `[taps] distance` in the rule file (15 um, signoff's tap_distance_um for sky130) or `--distance`. Fill cells hold no diffusion and are not judged. The kit's decaps are CORE SPACER but hold MOS capacitors, so they are judged. The command gives the worst distance and every cell past the limit, worst first, and a row without a tap counts as worse than any distance. A cell past the limit fails whether it is ours or the kit's, since tap spacing belongs to the block. The exit codes follow `ifacelint check`, and the JSON report goes to `build/ifacelint/BLOCK.taps.json`.
+
+```
+$ ifacelint taps tests/fixtures/block/6_final.def
+tests/fixtures/block/6_final.def: 189 cells, 40 taps, 24 cells judged
+taps PASS: 0 cells past 15 um, worst 11.960 um at u_event_inv1 (inv_lv_x1) at (14.260, 5.440) in row 0
+IFACELINT PASS
+```
+
 The LEF is read through OpenROAD's odb (`openroad -python`), behind a strict statement pass of our own that refuses what odb takes without a word (a pin without USE or DIRECTION, a layer that the tech LEF does not define, an unknown statement). signoff's faults check plants six faults in a copy of the project, each a patch in `tests/faults/`. Four rebuild only the cell they touch (`make views lef CELLS=...`), and `ifacelint check` must fail them. On `tests/cases/ifacelint/faults.toml` these are the VDDL island of inv_lv_x1 widened 0.6 um past the cell's edge (wells), and its pin A moved 0.005 um in x and in y (grid). On `tests/cases/ifacelint/stacked_fault.toml`, lsup_x1 flipped under inv_lv_x1, the lvtn of lsup_x1 is put back at 0.105 um from its lower edge (abutment). Two are for `ifacelint pinaccess` (below): pin A of the test cell pa_pair shrunk so that A and B share their only access point, which must be named as a core of both, and a conflict limit of 0, at which the dense row of 138 cells stops undecided with UNKNOWN.
 
 ## Pin access
@@ -66,6 +77,8 @@ The LEF is read through OpenROAD's odb (`openroad -python`), behind a strict sta
 `ifacelint pinaccess ROW` proves that every signal pin of a row gets an access point of its own, or names the pins that cannot all be served. It reads the same row files and LEF as `ifacelint check`.
 
 An access point is an mcon whose centre lies on a met1 track and, across it, on an li1 track or at the centre of one of the pin's rectangles. The mcon must lie inside the pin's li1 (ct.4), and the met1 pad of the kit's L1M1_PR via (0.29 by 0.23 um, along the track) must keep m1.2 (0.14 um, corner to corner) from every met1 shape of another net: rails, obstructions and other pins. On a pin drawn in met1 (the kit's fa_1 A and B), the pad must lie inside the pin. Two access points of different pins conflict when their pads stand closer than m1.2. CP-SAT chooses one point per pin with no two in conflict, with one worker, seed 1 and a limit of 100,000 conflicts from the rule file's `[pinaccess]` section. UNKNOWN at the limit is ERROR.
+
+On a placed DEF, a signal pin takes its net from NETS, and a pin of the same net neither conflicts with it nor blocks it with its metal. Pin access is judged on the DEF before routing, so its wires are never read.
 
 Each pin's constraint is guarded by an assumption. An infeasible row gives a core, which is made minimal by dropping each pin in turn, recorded, released, and the row is solved again until the rest solves or 50 cores are found (ERROR). A core with a pin of one of our cells fails the row. A core of kit pins alone is listed with `kit` and does not fail, and it never hides one of ours. z3 solves the same model on the whole row and confirms each core unsatisfiable on its own, and a differing verdict is ERROR. The exit codes and the JSON report (`build/ifacelint/ROW.pinaccess.json`, with every pin's count of access points) follow `ifacelint check`.
 
@@ -113,10 +126,10 @@ The package is installed in editable mode into the machine's Python 3.11. Its de
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | signoff configuration and the pending list |
 | `reports/` | short reports, each naming the command and commit that made it |
-| `tests/` | pytest suite, with `cases/` for inputs we write (row files in `cases/ifacelint/` and `cases/pinaccess/`), `fixtures/` for files from elsewhere and `faults/` for planted-bug patches |
+| `tests/` | pytest suite, with `cases/` for inputs we write (row files in `cases/ifacelint/` and `cases/pinaccess/`, DEFs in `cases/def/`), `fixtures/` for files from elsewhere (the placed and routed DEFs of aon_bridge in `fixtures/block/`) and `faults/` for planted-bug patches |
 | `doc/` | design review table, datasheet and budgets |
 
-GDS, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
+GDS, extracted netlists, waveforms and routed results stay in `build/` and are never committed, apart from the two DEFs of aon_bridge that the tests read from `tests/fixtures/block/`.
 
 ## Commands
 
@@ -136,6 +149,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `python3 -m characterise.tap --corner tt` | the tap bench by hand, on the extracted tap_dw with its n-well junction |
 | `ifacelint check ROW` | one verdict per rule on a row file, with a JSON report in `build/ifacelint/` |
 | `ifacelint pinaccess ROW` | an access point for every signal pin of a row file, or the cores of pins that cannot all be served, with a JSON report in `build/ifacelint/` |
+| `ifacelint taps BLOCK.def` | a tap within the rule file's distance of every placed cell with diffusion, in each row it spans, with a JSON report in `build/ifacelint/` |
 | `python3 -m ifacelint original signoff/cells.toml` | compares each cell with no device with the kit's cells of its size, as signoff's original check does not |
 | `python3 -m characterise.lsup_study` | the circuit study of lsup_x1, `reports/lsup_x1_study.md` |
 | `python3 -m characterise.lsup_compare` | lsup_x1 beside the kit's level shifters, `reports/lsup_x1.md`, after `make` |
