@@ -79,9 +79,14 @@ levels-routed:
 	$(call timed,levels-routed,$(LEVELS) $(BLOCK_RESULTS)/6_final.v)
 
 # BLOCK CHECKS
-# The report fails on a negative slack at tt or ss. Its copy in build/ is not
-# committed; reports/aon_bridge.md names the run that made it.
+# Pin access is judged before routing, on the placed DEF, and the rules on the
+# filled and routed one. The report fails on a negative slack at tt or ss. Its
+# copy in build/ is not committed; reports/aon_bridge.md names the run that
+# made it.
 blockcheck: levels-synth levels-routed
+	$(call timed,blockrules,python3 -m ifacelint check $(BLOCK_RESULTS)/6_final.def)
+	$(call timed,blockaccess,python3 -m ifacelint pinaccess build/block/aon_bridge_placed.def)
+	$(call timed,blocktaps,python3 -m ifacelint taps build/block/aon_bridge_placed.def)
 	$(call timed,blockreport,python3 block/report.py --out build/block/aon_bridge.md > /dev/null)
 
 # TESTS AND SIGNOFF

@@ -31,8 +31,8 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - With candidates only at track crossings, 7 of the 65 signal pins of 20 common sky130_fd_sc_hd cells have no access point (inv_1 A and Y, mux2_1 A0, dfxtp_1 D, dfrtp_1 RESET_B, fa_1 A and B). After routing, metal covers every access point, so the routed block could not pass.
      - medium
      - Candidates also sit at pin centres. On a block the model runs on the placed DEF before routing, a pin's own net does not block it, and findings on kit cells are listed apart from ours.
-     - ``ifacelint pinaccess`` on the rows of 16 sky130_fd_sc_hd cells written by ``tests/cases/pinaccess/kit.py`` (inv_1, mux2_1, dfxtp_1, dfrtp_1 and fa_1 among them), which pass in ``tests/test_pinaccess_rows.py`` with every signal pin reached, fa_1 A and B and dfrtp_1 RESET_B on met1 included (``reports/pinaccess_kit.md``), and ``tests/test_pinaccess.py``, in which an off-track pin is reached at its centre and a met1 pin where the pad fits inside it. The block run waits for the routed block.
-     - pin access covered, open until the routed block is built
+     - ``ifacelint pinaccess`` on the rows of 16 sky130_fd_sc_hd cells written by ``tests/cases/pinaccess/kit.py`` (inv_1, mux2_1, dfxtp_1, dfrtp_1 and fa_1 among them), which pass in ``tests/test_pinaccess_rows.py`` with every signal pin reached, fa_1 A and B and dfrtp_1 RESET_B on met1 included (``reports/pinaccess_kit.md``), and ``tests/test_pinaccess.py``, in which an off-track pin is reached at its centre and a met1 pin where the pad fits inside it. On the block, ``ifacelint pinaccess`` runs in ``make blockcheck`` on the placed DEF of aon_bridge before routing, with each pin's own net taken from the DEF, and solves with no core in every CI run.
+     - covered
    * - DR-4
      - A grid rule that fails only a pin left without an access point passes a 0.17 um pin moved 0.005 um in y, or a wider pin moved in x, because an mcon still fits. The planted off-grid fault would pass.
      - medium

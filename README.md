@@ -160,7 +160,7 @@ aon_bridge carries sensor events from the always-on domain into a VPWR counter a
 - `block/pdn.tcl` is the platform's grid with a global connection for VDDL. pdngen draws nothing on VDDL.
 - `block/vddl.tcl` runs after detailed placement. It reads each low-side instance's VDDL pin through odb, draws one met2 wire per row pair from the first to the last low-side cell, and ties the wires through via2 and via3 to a met4 strap that runs to the VDDL pin at the bottom edge of the die. It stops the flow when the bars of one row pair do not line up, a VDDL pin is off the VDDL net or no met4 track is free.
 
-`make blockcheck` judges the levels of the synthesised and the routed netlist with `ifacelint levels` against `block/levels.toml`, and writes `build/block/aon_bridge.md`, which fails on a negative slack at tt or ss. `signoff run` takes the block's DRC and LVS in its routed check. `reports/aon_bridge.md` holds the cells, area, VDDL wires, timing and flow time of one run, with the command and commit that made it.
+`make blockcheck` judges the levels of the synthesised and the routed netlist with `ifacelint levels` against `block/levels.toml`, runs `ifacelint check` on the filled and routed DEF, and `ifacelint pinaccess` and `ifacelint taps` on the placed DEF before routing (`build/block/aon_bridge_placed.def`, written from the flow's `3_place.odb`). It also writes `build/block/aon_bridge.md`, which fails on a negative slack at tt or ss. Our cells must have no finding, and findings on kit cells are listed with `kit`. `signoff run` takes the block's DRC and LVS in its routed check. `reports/aon_bridge.md` holds the cells, area, VDDL wires, timing and flow time of one run, with the command and commit that made it.
 
 Timing uses OpenSTA on the routed netlist and the flow's SPEF, at tt with the kit's tt_025C_1v80 and our tt Liberty, and at ss with the kit's ss_100C_1v60, its nearest slow corner, and our ss_025C_1v62_0v50. The temperatures differ at ss (100 C against 25 C). `event_in`, `iso_sleep` and `cmd_out` are asynchronous to `clk`, so `block/constraint.sdc` bounds the paths from and to them at 2 us instead of timing them against the clock.
 
@@ -208,7 +208,7 @@ GDS, extracted netlists, waveforms and routed results stay in `build/` and are n
 | `make` | installs the Python packages once, builds GDS and LEF of every cell, extracts their netlists and characterises them into `build/lib` and `build/verilog` |
 | `make test` | prints `signoff/pending`, then `make`, `make block`, `make blockcheck`, `python3 -m ifacelint original`, pytest and `signoff run signoff/cells.toml` |
 | `make block` | places and routes aon_bridge with OpenROAD-flow-scripts into `build/block/` |
-| `make blockcheck` | the level rule on the block's synthesised and routed netlists, and its timing report in `build/block/aon_bridge.md` |
+| `make blockcheck` | the level rule on the block's synthesised and routed netlists, `ifacelint check` on its routed DEF, pin access and tap spacing on its placed DEF, and its timing report in `build/block/aon_bridge.md` |
 | `make views CELLS=...` | GDS and LEF of the named cells only, as used by the layout faults |
 | `make check` | `ifacelint check` on the example row, `tests/cases/ifacelint/example.toml` |
 | `make pinaccess` | `ifacelint pinaccess` on the example row, after `make testcells`, which builds the test cells of the pin access faults into `build/testcells` |
