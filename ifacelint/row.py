@@ -370,18 +370,23 @@ def build(template, rows, library_entries=None, tech_lef=None):
     return row
 
 
-def read_libraries(path):
-    """The [[library]] tables of a library file, which replace the defaults for a DEF."""
-    path = Path(path)
+def read_toml(path, kind, keys):
     try:
         data = tomllib.loads(path.read_text())
     except OSError as error:
-        raise RowError(f"{path}: cannot read the library file ({error.strerror})") from None
+        raise RowError(f"{path}: cannot read the {kind} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise RowError(f"{path}: garbled library file: {error}") from None
-    unknown = set(data) - LIBRARY_FILE_KEYS
+        raise RowError(f"{path}: garbled {kind}: {error}") from None
+    unknown = set(data) - keys
     if unknown:
         raise RowError(f"{path}: unknown keys {sorted(unknown)}")
+    return data
+
+
+def read_libraries(path):
+    """The [[library]] tables of a library file, which replace the defaults for a DEF."""
+    path = Path(path)
+    data = read_toml(path, "library file", LIBRARY_FILE_KEYS)
     entries = data.get("library")
     if not isinstance(entries, list) or not entries:
         raise RowError(f"{path}: no [[library]] tables")
@@ -397,15 +402,7 @@ def load(path, template, library=None, tech_lef=None):
     if library is not None or tech_lef is not None:
         raise RowError(f"{path}: a row file names its own libraries and tech LEF, so "
                        f"--library and --tech-lef are for a DEF only")
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise RowError(f"{path}: cannot read the row file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RowError(f"{path}: garbled row file: {error}") from None
-    unknown = set(data) - ROW_KEYS
-    if unknown:
-        raise RowError(f"{path}: unknown keys {sorted(unknown)}")
+    data = read_toml(path, "row file", ROW_KEYS)
     tech_lef = data.get("tech_lef")
     if tech_lef is not None and not isinstance(tech_lef, str):
         raise RowError(f"{path}: tech_lef must be a path")

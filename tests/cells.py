@@ -279,3 +279,25 @@ def findings(row, rule):
 def details(row, rule):
     verdict, found = findings(row, rule)
     return verdict, [finding.detail for finding in found]
+
+
+# TEST COPIES
+def edited(tmp_path, source, changes, name="case.def"):
+    """A copy of a text file with each (old, new) replaced once."""
+    text = source.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def rule_file(tmp_path, old, new):
+    """A copy of the rule file with one text replaced everywhere."""
+    text = TEMPLATE.path.read_text()
+    assert old in text
+    path = tmp_path / "rules.toml"
+    path.write_text(text.replace(old, new))
+    return path
+

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import cells
+
 from ifacelint import check, pinaccess
 from ifacelint import row as rows
 from ifacelint import template as rules
@@ -59,13 +61,7 @@ def own_lines(lines):
 
 
 def variant(tmp_path, changes, source=CASES / "equivalent.def"):
-    text = source.read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new, 1)
-    path = tmp_path / "case.def"
-    path.write_text(text)
-    return path
+    return cells.edited(tmp_path, source, changes)
 
 
 def library_file(tmp_path, folder):

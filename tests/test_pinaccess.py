@@ -8,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+import cells
 from ortools.sat.python import cp_model
 
 from ifacelint import pinaccess
@@ -391,11 +393,7 @@ def pinaccess_main(argv):
 
 
 def rule_file(tmp_path, old, new):
-    text = TEMPLATE.path.read_text()
-    assert old in text
-    path = tmp_path / "rules.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return cells.rule_file(tmp_path, old, new)
 
 
 ERRORS = [

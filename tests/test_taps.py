@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import cells
+
 from ifacelint import taps
 from ifacelint import template as rules
 
@@ -21,21 +23,7 @@ def at_root(monkeypatch):
 
 
 def variant(tmp_path, source, changes):
-    text = (CASES / source).read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new, 1)
-    path = tmp_path / "case.def"
-    path.write_text(text)
-    return path
-
-
-def rule_file(tmp_path, old, new):
-    text = TEMPLATE.path.read_text()
-    assert old in text
-    path = tmp_path / "rules.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return cells.edited(tmp_path, CASES / source, changes)
 
 
 def test_the_limit_is_the_rule_files():
@@ -178,7 +166,7 @@ def test_an_input_that_cannot_be_judged_is_error(tmp_path, case, path, options, 
      "taps.distance = 15.0001 is not a positive length")],
     ids=["no section", "zero", "word", "off the grid"])
 def test_a_bad_rule_file_is_error(tmp_path, old, new, message):
-    lines, verdict = taps.run(CASES / "taps_within.def", rule_file(tmp_path, old, new))
+    lines, verdict = taps.run(CASES / "taps_within.def", cells.rule_file(tmp_path, old, new))
     assert verdict == "ERROR" and message in lines[0], lines[0]
 
 
