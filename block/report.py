@@ -174,7 +174,7 @@ def main(argv=None):
             timing[corner] = {"worst": worst_slacks(text)}
             for pin in THROUGH:
                 timing[corner][pin] = path_through(text, pin)
-        report = write(figures, timing, flow_time(args.times), os.cpu_count())
+        report = write(figures, timing, flow_time(args.times), len(os.sched_getaffinity(0)))
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
