@@ -1,25 +1,35 @@
 # Budget
 
-The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone of commit d6cf207 with a copy of shared/ beside it. The first run had the whole machine (8 cores), the second ran under `taskset -c 0,1`.
+The CI budget is 60 minutes for the whole of `.ci/run`. Each step below was timed by the Makefile into `build/times.txt`, in two runs of `bash .ci/run` with `CI=true`, an empty HOME and no standard input, each on a fresh clone with a copy of shared/ beside it. The 8-core run had the whole machine and ran on commit 1231025. The 2-core run ran under `taskset -c 0,1` on commit 012c701, which differs from 1231025 only in the core count that `block/report.py` prints.
 
 ## Steps
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---|---|
-| install | `pip install -e .` (packages already in pip's reach) | 8 | 8 |
-| build | `python3 -m cellgen` for tap_dw, inv_lv_x1, lsup_x1 and isolo_x1 | 1 | 0 |
-| check | `python3 -m ifacelint check` on the example row | 3 | 3 |
+| install | `pip install -e .` (packages already in pip's reach) | 8 | 10 |
+| build | `python3 -m cellgen` for tap_dw, inv_lv_x1, lsup_x1 and isolo_x1 | 0 | 1 |
+| check | `python3 -m ifacelint check` on the example row | 6 | 6 |
 | testcells | the test cells of the pin access faults | 0 | 0 |
-| pinaccess | `python3 -m ifacelint pinaccess` on the example row | 4 | 3 |
-| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 141 | 239 |
-| original | `python3 -m ifacelint original`, cells with no device against the kit | 1 | 2 |
-| pytest | 853 tests, ngspice runs, the ifacelint acceptance and stacked rows and the pin access rows included | 155 | 153 |
-| signoff run | whole, `signoff/cells.toml`, with its six faults | 44 | 91 |
-| total | `.ci/run` | 358 | 499 |
+| pinaccess | `python3 -m ifacelint pinaccess` on the example row | 5 | 5 |
+| characterise | `python3 -m characterise`, with `signoff extract`, inv_lv_x1, lsup_x1 and isolo_x1 at tt and ss | 203 | 327 |
+| block | `make block`, aon_bridge through OpenROAD-flow-scripts with NUM_CORES from `nproc`, and the placed DEF | 81 | 81 |
+| levels | `ifacelint levels` on the synthesised and on the routed netlist | 7 | 5 |
+| block rules | `ifacelint check` on the routed DEF | 6 | 5 |
+| block pin access | `ifacelint pinaccess` on the placed DEF | 6 | 4 |
+| block taps | `ifacelint taps` on the placed DEF | 4 | 4 |
+| block report | `python3 block/report.py`, OpenSTA at tt and ss and the database figures | 3 | 3 |
+| original | `python3 -m ifacelint original`, cells with no device against the kit | 2 | 3 |
+| pytest | 1,040 tests, ngspice runs, the ifacelint acceptance, stacked and pin access rows, the level rule on netlists and the VDDL script on small designs included | 263 | 230 |
+| signoff run | whole, `signoff/cells.toml`, with its seven faults and the routed check | 58 | 130 |
+| total | `.ci/run` | 653 | 814 |
 
 The install step was measured on a machine whose pip already held the packages. On a new machine the download of ortools, z3-solver and klayout comes on top, and has not been timed here.
 
-The characterisation step took 141 s on 8 cores here, against 215 s at commit e32acfc and 89 s at commit 9b77809, with the same characteriser and the same transients (lsup_x1 runs 106 and 117 at tt and ss since the redraw of issue 14). The step is as long as its slowest session, isolo_x1 at ss, and the ngspice rate of the machine varies between runs. At e32acfc that session took 164.5 s alone on a free core, against 119.6 s in the table below.
+The flow of aon_bridge took 81 s in both runs, so on a netlist of 24 instances the extra cores did not shorten it. The flow's own table of stage times sums to 39 s on 8 cores and 44 s on 2, and the rest is the start of each stage and the writing of the placed DEF.
+
+The characterisation step took 203 s on 8 cores here, against 141 s at commit d6cf207 with the same characteriser. The step is as long as its slowest session, isolo_x1 at ss, and the ngspice rate of the machine varies between runs.
+
+pytest took longer on 8 cores than on 2 in these runs, with the same 1,040 tests. Its tests run one after the other, so the machine's speed on one thread sets its time, and that varied between the runs.
 
 ## Characterisation
 
@@ -40,24 +50,25 @@ The architecture's cell table holds eight cells with signal pins, 20 tables of 4
 
 ## signoff run by check
 
-signoff runs its checks side by side, so these times overlap and do not add up to the total. The figures are those of the runs at commit d6cf207.
+signoff runs its checks side by side, so these times overlap and do not add up to the total. The figures are those of the two runs above.
 
 | Check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| drc | 8 | 7 |
-| abutment | 12 | 11 |
-| lvs | 2 | 3 |
-| pex | 2 | 3 |
-| lef | 2 | 3 |
-| original | 2 | 2 |
-| liberty | 2 | 2 |
-| logic | 4 | 13 |
-| arcs | 5 | 18 |
-| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 34 | 72 |
-| faults (three layout faults of inv_lv_x1 and one of lsup_x1, each `make views lef CELLS=...` and `ifacelint check`, and the two pin access faults, `make testcells` or none and `ifacelint pinaccess`) | 9 | 18 |
-| lock, rebuilt | 0, 2 | 0, 0 |
+| drc | 10 | 9 |
+| abutment | 16 | 24 |
+| lvs | 2 | 4 |
+| pex | 2 | 4 |
+| lef | 3 | 4 |
+| original | 2 | 4 |
+| liberty | 2 | 3 |
+| logic | 5 | 18 |
+| arcs | 10 | 28 |
+| spec (vtc, tap, lsup, iso_float, vddl_sweep and powerup benches, tt and ss, 30 mismatch samples of vtc and lsup) | 42 | 91 |
+| routed (DRC with KLayout and Magic, and LVS, of the routed aon_bridge) | 10 | 16 |
+| faults (three layout faults of inv_lv_x1 and one of lsup_x1, each `make views lef CELLS=...` and `ifacelint check`, the two pin access faults, and the level fault, `make -C block clean_synth synth` and `make levels-synth`) | 15 | 37 |
+| lock, rebuilt | 0, 2 | 0, 1 |
 
-routed did not run, because the block is not built yet. Its row stands on `signoff/pending`, as does the area goal of lsup_x1, which goals checked and failed.
+The spec and goals checks stay open on the rows of `signoff/pending`.
 
 ## ifacelint on a large row
 
@@ -69,7 +80,6 @@ The plan's goal is an `ifacelint check` of a 1,000-cell row that is faster than 
 
 | Item | Estimate | Basis |
 |---|---|---|
-| aon_bridge through the flow | 5 min | small ORFS blocks take 1 to 3 min |
 | inv_lv_x1 sizing sweep | 34 s on 8 cores, 35 s on 2 | `python3 characterise/vtc_sizing.py --confirm ss`, 64 widths in one ngspice session and the two-method check at tt and ss, run when the size is chosen and not part of CI |
 | comparison report | 28 s on 8 cores | `python3 -m characterise.compare --report reports/inv_lv_x1.md`, five ngspice sessions, run when the report is renewed and not part of CI |
 | lsup_x1 comparison report | 119 s on 4 workers | `python3 -m characterise.lsup_compare --jobs 4` at commit 703b537, with two kit bisections and the lsup bench, run when the report is renewed and not part of CI |
