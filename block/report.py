@@ -40,24 +40,22 @@ def path_through(text, pin):
     for block in re.split(r"\n(?=Startpoint: )", text):
         if not block.startswith("Startpoint: ") or "      Cap      Slew" not in block:
             continue
-        for line in block.splitlines():
-            match = PATH_ROW.match(line)
-            if match is None or match.group(6) != pin:
-                continue
-            arrival = re.search(r"^\s+(-?[0-9.]+)\s+data arrival time$", block, re.M)
-            slack = re.search(r"^\s+(-?[0-9.]+)\s+slack \((?:MET|VIOLATED)\)$", block, re.M)
-            if arrival is None or slack is None:
-                raise ReportError(f"the path through {pin} has no arrival or slack line")
-            rows = [PATH_ROW.match(other) for other in block.splitlines()]
-            rows = [row for row in rows if row]
-            index = next(i for i, row in enumerate(rows) if row.group(6) == pin)
-            if index == 0:
-                raise ReportError(f"the path through {pin} shows no input before it")
-            return {"start": block.splitlines()[0][len("Startpoint: "):].strip(),
-                    "load_pf": float(match.group(1)), "slew_ns": float(match.group(2)),
-                    "delay_ns": float(match.group(3)), "edge": "rise" if match.group(5) == "^" else "fall",
-                    "input_slew_ns": float(rows[index - 1].group(2)),
-                    "arrival_ns": float(arrival.group(1)), "slack_ns": float(slack.group(1))}
+        rows = [row for row in map(PATH_ROW.match, block.splitlines()) if row]
+        index = next((i for i, row in enumerate(rows) if row.group(6) == pin), None)
+        if index is None:
+            continue
+        arrival = re.search(r"^\s+(-?[0-9.]+)\s+data arrival time$", block, re.M)
+        slack = re.search(r"^\s+(-?[0-9.]+)\s+slack \((?:MET|VIOLATED)\)$", block, re.M)
+        if arrival is None or slack is None:
+            raise ReportError(f"the path through {pin} has no arrival or slack line")
+        if index == 0:
+            raise ReportError(f"the path through {pin} shows no input before it")
+        row = rows[index]
+        return {"start": block.splitlines()[0][len("Startpoint: "):].strip(),
+                "load_pf": float(row.group(1)), "slew_ns": float(row.group(2)),
+                "delay_ns": float(row.group(3)), "edge": "rise" if row.group(5) == "^" else "fall",
+                "input_slew_ns": float(rows[index - 1].group(2)),
+                "arrival_ns": float(arrival.group(1)), "slack_ns": float(slack.group(1))}
     raise ReportError(f"no path report with capacitance and slew passes {pin}")
 
 
