@@ -72,3 +72,11 @@ def write(report, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1) + "\n")
+
+
+def finish(report, path, lines, verdict, error):
+    """Writes the report with its verdict and ends the printed lines with it."""
+    report["verdict"], report["error"] = verdict, error
+    write(report, path)
+    return lines + [f"IFACELINT {verdict}"], verdict
+

@@ -11,7 +11,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ifacelint import check
-from ifacelint.findings import crash
+from ifacelint.findings import crash, plural
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 TOLERANCE_UV = 500          # levels within 0.5 mV are equal
@@ -35,10 +35,6 @@ def listed(names):
     if len(names) > SHOWN:
         text += f" and {len(names) - SHOWN} more"
     return text
-
-
-def plural(count, noun):
-    return f"{count} {noun}{'' if count == 1 else 's'}"
 
 
 def microvolts(volts):
@@ -590,6 +586,4 @@ def run(netlist_path, liberty_paths, levels_path, top=None, report_path=None):
 def finish(report, path, lines, verdict, error, found):
     report["rules"] = {"levels": {"verdict": verdict, "error": error,
                                   "findings": [f.as_dict() for f in found]}}
-    report["verdict"] = verdict
-    check.write(report, path)
-    return lines + [f"IFACELINT {verdict}"], verdict
+    return check.finish(report, path, lines, verdict, error)

@@ -406,10 +406,11 @@ def run(row_path, template_path=rules.DEFAULT, report_path=None, library=None, t
         row = rows.load(row_path, template, library, tech_lef)
         result = solve(row, template)
     except (rules.TemplateError, rows.RowError, RuleError) as error:
-        return finish(report, report_path, [f"pinaccess ERROR: {error}"], "ERROR", str(error))
+        return check.finish(report, report_path, [f"pinaccess ERROR: {error}"], "ERROR",
+                            str(error))
     except Exception as error:
         error = crash(error)
-        return finish(report, report_path, [f"pinaccess ERROR: {error}"], "ERROR", error)
+        return check.finish(report, report_path, [f"pinaccess ERROR: {error}"], "ERROR", error)
 
     report.update(report_dict(result))
     count = len(row.placements)
@@ -426,10 +427,4 @@ def run(row_path, template_path=rules.DEFAULT, report_path=None, library=None, t
     kit = [core for core in result.cores if core not in own]
     for number, core in enumerate(own + kit, 1):
         lines.append(("  " if core in own else "  kit ") + core_line(result, number, core))
-    return finish(report, report_path, lines, verdict, None)
-
-
-def finish(report, path, lines, verdict, error):
-    report["verdict"], report["error"] = verdict, error
-    check.write(report, path)
-    return lines + [f"IFACELINT {verdict}"], verdict
+    return check.finish(report, report_path, lines, verdict, None)

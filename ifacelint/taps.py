@@ -119,10 +119,10 @@ def run(def_path, template_path=rules.DEFAULT, report_path=None, distance=None, 
         row = rows.load(def_path, template, library, tech_lef)
         found, tap_count = reaches(row)
     except (rules.TemplateError, rows.RowError, RuleError) as error:
-        return finish(report, report_path, [f"taps ERROR: {error}"], "ERROR", str(error))
+        return check.finish(report, report_path, [f"taps ERROR: {error}"], "ERROR", str(error))
     except Exception as error:
         error = crash(error)
-        return finish(report, report_path, [f"taps ERROR: {error}"], "ERROR", error)
+        return check.finish(report, report_path, [f"taps ERROR: {error}"], "ERROR", error)
 
     cells = worst_by_cell(found)
     past = [reach for reach in cells if reach.twice is None or reach.twice > 2 * limit]
@@ -140,10 +140,4 @@ def run(def_path, template_path=rules.DEFAULT, report_path=None, distance=None, 
     report.update({"distance": limit / 1000, "taps": tap_count,
                    "worst": worst.as_dict(), "past": [reach.as_dict() for reach in past],
                    "cells": [reach.as_dict() for reach in cells]})
-    return finish(report, report_path, lines, verdict, None)
-
-
-def finish(report, path, lines, verdict, error):
-    report["verdict"], report["error"] = verdict, error
-    check.write(report, path)
-    return lines + [f"IFACELINT {verdict}"], verdict
+    return check.finish(report, report_path, lines, verdict, None)
