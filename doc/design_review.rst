@@ -74,7 +74,7 @@ Each row gives the failing case, the fix, and the test or run that covers it. A 
      - medium
      - lsup_x1 must hold X low with VDDL at 0 V.
      - powerup bench (operating points and VPWR ramps with VDDL at 0 V and A at 0 and 0.5 V) and specification row lsup_x1_vddl_off
-     - covered. In the signoff run at commit e6e3fd6, X stays below 2.1e-4 of VPWR at tt and ss, because a detector on VDDL holds X low through the output NOR.
+     - covered. In the signoff run at commit e6e3fd6, X stays below 2.1e-4 of VPWR at tt and ss, because a detector on VDDL holds X low through the output NOR. X can still pulse high while VDDL rises with VPWR on, so the documents require the VPWR logic that X drives to be held in reset until both supplies have settled.
    * - IR-1
      - Low-side nets in aon_bridge are slow, so the flow's port buffering and repair can put a 1.8 V sky130_fd_sc_hd buffer on a 0.5 V net. The buffer never sees a valid high and the event is lost. LVS matches the routed netlist, DRC passes, and no ifacelint rule looks at signal levels, so the block signs off with a dead path.
      - high

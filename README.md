@@ -145,7 +145,7 @@ aon_bridge carries sensor events from the always-on domain into a VPWR counter a
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | `clk` | input | VPWR | clock of the counter and the command register, 20 ns |
-| `rst_n` | input | VPWR | asynchronous reset, active low |
+| `rst_n` | input | VPWR | asynchronous reset, active low, held until VDDL and VPWR have settled |
 | `event_in` | input | VDDL | sensor event, asynchronous to `clk` |
 | `iso_sleep` | input | VDDL | clamps `cmd_out` low while asserted |
 | `cmd_load` | input | VPWR | loads `cmd_in` into the command register |

@@ -75,7 +75,7 @@ lsup_x1 gives X = A, with A at VDDL levels and X at VPWR levels. It is 16 sites 
 - XMN1 on A and XMN2 on ab are the pull-downs, both nfet_01v8_lvt.
 - A Wilson current mirror (XMP1, XMP2, XMP3) in the widened VPWR frame well raises n2 when A is high. XMP3 turns the mirror off once n2 has switched, so no current flows in either steady state.
 - A detector (XMN6, XMP7, XMN7) raises det towards VPWR when VDDL is gone. XMN7 holds det low while VDDL is above about 0.3 V.
-- The output stage is an inverter (XMN3, XMP4) and a NOR2, X = !(ob | det), so X is held low while VDDL is off, whatever A does.
+- The output stage is an inverter (XMN3, XMP4) and a NOR2, X = !(ob | det), so X is held low while VDDL is off, whatever A does. X is not held low while VDDL rises. With VPWR on and A low, X can pulse to VPWR as VDDL comes up, so the VPWR logic that X drives must be held in reset until both supplies have settled.
 
 | Pin | Layer | Direction | Use |
 |---|---|---|---|
